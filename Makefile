@@ -1,0 +1,67 @@
+# ==============================================================================
+# Makefile  Build, check and sign off the Alrune cells
+# ==============================================================================
+
+PYTHON  ?= python3
+VENV    := .venv
+PY      := $(VENV)/bin/python
+SOURCES := $(shell find alrune -name '*.py')
+CELLS   := $(basename $(notdir $(wildcard cells/*.toml)))
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+CONFIG  := signoff/mdac.toml
+
+ifndef PDK_ROOT
+$(error PDK_ROOT must name the folder that holds the process kits)
+endif
+
+.PHONY: all views check-centroid check-coupling test signoff clean
+.DELETE_ON_ERROR:
+
+all: $(LAYOUTS)
+
+# ------------------------------------------------------------------------------
+# Environment
+# ------------------------------------------------------------------------------
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e '.[test]'
+	touch $@
+
+# ------------------------------------------------------------------------------
+# Layouts and netlists
+# ------------------------------------------------------------------------------
+
+build/gds/%.gds build/netlist/%.spice: cells/%.toml $(SOURCES) $(VENV)/.installed
+	$(PY) -m alrune.compiler build $< --gds build/gds/$*.gds --netlist build/netlist/$*.spice
+
+# committed netlist views, held equal to the built ones by signoff's rebuilt check
+views: $(LAYOUTS)
+	cp $(CELLS:%=build/netlist/%.spice) cells/
+
+# ------------------------------------------------------------------------------
+# Layout checks
+# ------------------------------------------------------------------------------
+
+check-centroid: build/gds/cap_array.gds
+	$(PY) -m alrune.checks.centroid cells/cap_array.toml build/gds/cap_array.gds
+
+check-coupling: build/gds/cap_array.gds build/gds/cap_pair.gds
+	signoff extract $(CONFIG) cap_array cap_pair
+	$(PY) -m alrune.checks.coupling cells/cap_array.toml build/extracted/cap_array.spice \
+	    cells/cap_pair.toml build/extracted/cap_pair.spice
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: $(LAYOUTS)
+	$(PY) -m pytest -q
+	signoff run $(CONFIG)
+
+signoff: $(LAYOUTS)
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build

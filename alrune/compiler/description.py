@@ -1,0 +1,422 @@
+# ==============================================================================
+# compiler/description.py  Placement description reader
+# ==============================================================================
+
+import json
+import math
+import re
+import string
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+UNIT_DEVICE = "cap_cmim"
+LETTERS     = frozenset(string.ascii_letters)
+
+TOP_KEYS    = {"cell", "unit", "device", "grid"}
+CELL_KEYS   = {"name", "ports", "ground"}
+UNIT_KEYS   = {"device", "w", "l"}
+DEVICE_KEYS = {"top", "bottom", "dummy", "w", "l"}
+GRID_KEYS   = {"name", "legend", "rows"}
+
+
+class DescriptionError(Exception):
+    def __init__(self, path, line, message):
+        self.path = str(path)
+        self.line = line
+        self.message = message
+        super().__init__(f"{self.path}:{line}: {message}")
+
+
+# ------------------------------------------------------------------------------
+# Data
+# ------------------------------------------------------------------------------
+
+@dataclass
+class Device:
+    name:   str
+    top:    str
+    bottom: str
+    dummy:  bool
+    w:      float
+    l:      float
+
+
+@dataclass
+class Site:
+    row:    int
+    col:    int
+    letter: str
+    device: Device
+
+
+@dataclass
+class Grid:
+    name:   str
+    rows:   list
+    legend: dict
+    line:   int
+
+    @property
+    def nrows(self):
+        return len(self.rows)
+
+    @property
+    def ncols(self):
+        return len(self.rows[0]) if self.rows else 0
+
+
+@dataclass
+class Description:
+    path:        str
+    name:        str
+    ports:       list
+    ground:      str
+    unit_device: str
+    unit_w:      float
+    unit_l:      float
+    devices:     dict
+    grids:       list = field(default_factory=list)
+
+    def grid(self, name):
+        for grid in self.grids:
+            if grid.name == name:
+                return grid
+        raise KeyError(name)
+
+    def sites(self, grid):
+        return [Site(r, c, letter, self.devices[grid.legend[letter]])
+                for r, row in enumerate(grid.rows) for c, letter in enumerate(row)]
+
+    def expected_groups(self):
+        counts = {}
+        for grid in self.grids:
+            for site in self.sites(grid):
+                counts[site.device.bottom] = counts.get(site.device.bottom, 0) + 1
+        return counts
+
+
+# ------------------------------------------------------------------------------
+# Source positions
+# ------------------------------------------------------------------------------
+# tomllib reports no positions, so header and key lines are found by scanning
+# the text. Only lines that begin outside strings, arrays and inline tables are
+# looked at, because every header and key of a valid file begins there.
+
+_PART         = r"""(?:[A-Za-z0-9_-]+|"(?:[^"\\]|\\.)*"|'[^']*')"""
+_KEY          = rf"\s*{_PART}\s*(?:\.\s*{_PART}\s*)*"
+_ARRAY_HEADER = re.compile(rf"\s*\[\[({_KEY})\]\]")
+_TABLE_HEADER = re.compile(rf"\s*\[({_KEY})\]")
+_KEY_LINE     = re.compile(rf"({_KEY})=")
+
+
+def _key_parts(text):
+    parts = []
+    for part in re.findall(_PART, text):
+        if part[0] in "\"'":
+            part = next(iter(tomllib.loads(f"{part} = 0")))
+        parts.append(part)
+    return tuple(parts)
+
+
+def _scan(line, state, depth):
+    i = 0
+    while i < len(line):
+        char = line[i]
+        if state is None:
+            if line.startswith('"""', i) or line.startswith("'''", i):
+                state = line[i:i + 3]
+                i += 3
+                continue
+            if char == "#":
+                break
+            if char in "\"'":
+                state = char
+            elif char in "[{":
+                depth += 1
+            elif char in "]}":
+                depth -= 1
+        elif char == "\\" and state[0] == '"':
+            i += 1
+        elif line.startswith(state, i):
+            if len(state) == 3:
+                # Up to two quotes before the closing three belong to the string.
+                i += len(line) - i - len(line[i:].lstrip(char)) - 1
+            state = None
+        i += 1
+    return state, depth
+
+
+class _Source:
+    def __init__(self, text):
+        self.lines = text.split("\n")
+        self.found = {}
+        arrays = {}
+        table = ()
+        state, depth = None, 0
+        for number, line in enumerate(self.lines, 1):
+            if state is None and depth == 0:
+                table = self._index(number, line, table, arrays)
+            state, depth = _scan(line, state, depth)
+
+    def _index(self, number, line, table, arrays):
+        if match := _ARRAY_HEADER.match(line):
+            parts = _key_parts(match[1])
+            arrays[parts] = arrays.get(parts, -1) + 1
+        elif match := _TABLE_HEADER.match(line):
+            parts = _key_parts(match[1])
+        elif match := _KEY_LINE.match(line):
+            self.found.setdefault(table + _key_parts(match[1]), number)
+            return table
+        else:
+            return table
+
+        # array tables take the index of their latest entry
+        path = ()
+        for count in range(1, len(parts) + 1):
+            path += (parts[count - 1],)
+            if parts[:count] in arrays:
+                path += (arrays[parts[:count]],)
+        self.found.setdefault(path, number)
+        return path
+
+    def line(self, *keys):
+        while keys:
+            if keys in self.found:
+                return self.found[keys]
+            keys = keys[:-1]
+        return 0
+
+    def text_start(self, *keys):
+        number = self.found.get(keys)
+        if not number:
+            return self.line(*keys)
+        value = self.lines[number - 1].split("=", 1)[1].lstrip()
+
+        # TOML drops a newline right after the opening quotes
+        if value[:3] in ('"""', "'''") and not value[3:].rstrip("\r"):
+            return number + 1
+        return number
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+class _Table:
+    def __init__(self, path, source, data, keys, label):
+        self.path   = path
+        self.source = source
+        self.data   = data
+        self.keys   = keys
+        self.label  = label
+
+    def line(self, *key):
+        return self.source.line(*self.keys, *key)
+
+    def error(self, line, message):
+        return DescriptionError(self.path, line, message)
+
+    def known(self, allowed):
+        for key in self.data:
+            if key not in allowed:
+                raise self.error(self.line(key), f"unknown key '{key}' in {self.label}")
+
+    def get(self, key, required=True):
+        if key in self.data:
+            return self.data[key]
+        if required:
+            raise self.error(self.line(), f"missing key '{key}' in {self.label}")
+        return None
+
+    def text(self, key, required=True):
+        value = self.get(key, required)
+        if value is None:
+            return None
+        if not isinstance(value, str) or not value.strip():
+            raise self.error(self.line(key), f"{key} in {self.label} must be a non-empty string")
+        return value
+
+    def size(self, key, default=None):
+        value = self.get(key, required=default is None)
+        if value is None:
+            return default
+        if isinstance(value, bool) or not isinstance(value, (int, float)) \
+                or not math.isfinite(value) or value <= 0:
+            shown = json.dumps(value, default=str)
+            raise self.error(self.line(key), f"{key} = {shown} in {self.label} must be a positive number of um")
+        return float(value)
+
+    def table(self, key, label):
+        if key not in self.data:
+            raise self.error(self.line(), f"missing {label}")
+        value = self.data[key]
+        if not isinstance(value, dict):
+            raise self.error(self.line(key), f"{label} must be a table")
+        return _Table(self.path, self.source, value, self.keys + (key,), label)
+
+
+def _read(path):
+    try:
+        raw = path.read_bytes()
+    except OSError as err:
+        raise DescriptionError(path, 0, f"cannot read the file ({err.strerror})") from None
+    try:
+        return raw.decode("utf-8")
+    except UnicodeDecodeError as err:
+        raise DescriptionError(path, raw.count(b"\n", 0, err.start) + 1, "text is not UTF-8") from None
+
+
+def _parse(path, text):
+    try:
+        return tomllib.loads(text)
+    except tomllib.TOMLDecodeError as err:
+        message = str(err)
+        where = re.search(r" \(at line (\d+), column (\d+)\)$", message)
+        if where:
+            line = int(where[1])
+            message = f"{message[:where.start()]} (column {where[2]})"
+        else:
+            line = text.rstrip("\n").count("\n") + 1
+            message = message.replace(" (at end of document)", " at end of file")
+        raise DescriptionError(path, line, f"TOML syntax error: {message}") from None
+
+
+def _cell(top):
+    cell = top.table("cell", "[cell]")
+    cell.known(CELL_KEYS)
+    name = cell.text("name")
+
+    ports = cell.get("ports")
+    if not isinstance(ports, list) or not ports \
+            or not all(isinstance(port, str) and port.strip() for port in ports):
+        raise cell.error(cell.line("ports"), "ports in [cell] must be a non-empty list of net names")
+    for number, port in enumerate(ports):
+        if port in ports[:number]:
+            raise cell.error(cell.line("ports"), f"port '{port}' is listed twice in [cell]")
+
+    ground = cell.text("ground", required=False)
+    if ground is not None and ground not in ports:
+        raise cell.error(cell.line("ground"), f"ground '{ground}' is not one of the ports in [cell]")
+    return name, list(ports), ground or ""
+
+
+def _unit(top):
+    unit = top.table("unit", "[unit]")
+    unit.known(UNIT_KEYS)
+    device = unit.text("device", required=False) or UNIT_DEVICE
+    return device, unit.size("w"), unit.size("l")
+
+
+def _devices(top, ports, unit_w, unit_l):
+    if "device" not in top.data:
+        return {}
+    tables = top.table("device", "[device]")
+    devices = {}
+    for name in tables.data:
+        entry = tables.table(name, f"[device.{name}]")
+        entry.known(DEVICE_KEYS)
+
+        nets = {key: entry.text(key) for key in ("top", "bottom")}
+        for key, net in nets.items():
+            if net not in ports:
+                raise entry.error(entry.line(key),
+                                  f"{key} net '{net}' of device {name} is not one of the ports in [cell]")
+
+        dummy = entry.get("dummy", required=False)
+        if dummy is None:
+            dummy = False
+        elif not isinstance(dummy, bool):
+            raise entry.error(entry.line("dummy"), f"dummy in [device.{name}] must be true or false")
+
+        devices[name] = Device(name, nets["top"], nets["bottom"], dummy,
+                               entry.size("w", unit_w), entry.size("l", unit_l))
+    return devices
+
+
+def _legend(grid, devices):
+    legend = grid.table("legend", f"legend of {grid.label}")
+    for letter, name in legend.data.items():
+        if len(letter) != 1 or letter not in LETTERS:
+            raise grid.error(legend.line(letter),
+                             f"legend key '{letter}' of {grid.label} is not a single letter A-Z or a-z")
+        if not isinstance(name, str):
+            raise grid.error(legend.line(letter), f"legend letter '{letter}' of {grid.label} must name a device")
+        if name not in devices:
+            raise grid.error(legend.line(letter),
+                             f"legend letter '{letter}' of {grid.label} names device '{name}', "
+                             f"which has no [device.{name}] table")
+    return legend
+
+
+def _rows(grid, legend):
+    text = grid.get("rows")
+    if not isinstance(text, str):
+        raise grid.error(grid.line("rows"), f"rows of {grid.label} must be a multi-line string")
+    start = grid.source.text_start(*grid.keys, "rows")
+
+    rows = []
+    for offset, raw in enumerate(text.split("\n")):
+        row = "".join(raw.split())
+        if not row:
+            continue
+        line = start + offset
+        for letter in row:
+            if letter not in LETTERS:
+                raise grid.error(line, f"'{letter}' in row {len(rows)} of {grid.label} is not a letter A-Z or a-z")
+        if rows and len(row) != len(rows[0]):
+            raise grid.error(line, f"ragged rows: row {len(rows)} of {grid.label} has {len(row)} sites "
+                                   f"but row 0 has {len(rows[0])}")
+        for letter in row:
+            if letter not in legend.data:
+                raise grid.error(line, f"letter '{letter}' in row {len(rows)} of {grid.label} has no legend entry")
+        rows.append(list(row))
+
+    if not rows:
+        raise grid.error(grid.line("rows"), f"{grid.label} is empty")
+    used = {letter for row in rows for letter in row}
+    for letter in legend.data:
+        if letter not in used:
+            raise grid.error(legend.line(letter), f"legend letter '{letter}' of {grid.label} is not used in the grid")
+    return rows
+
+
+def _grids(top, devices):
+    entries = top.get("grid", required=False)
+    if entries is None:
+        raise top.error(0, "the description has no [[grid]] table")
+    if not isinstance(entries, list):
+        raise top.error(top.line("grid"), "grids must be written as [[grid]] tables")
+
+    grids = []
+    for index, data in enumerate(entries):
+        if not isinstance(data, dict):
+            raise top.error(top.line("grid"), "grids must be written as [[grid]] tables")
+        grid = _Table(top.path, top.source, data, ("grid", index), f"[[grid]] {index + 1}")
+        name = grid.text("name")
+        if any(other.name == name for other in grids):
+            raise grid.error(grid.line("name"), f"grid name '{name}' is used twice")
+        grid.label = f"grid '{name}'"
+        grid.known(GRID_KEYS)
+
+        legend = _legend(grid, devices)
+        rows = _rows(grid, legend)
+        grids.append(Grid(name, rows, dict(legend.data), grid.line()))
+    return grids
+
+
+# ------------------------------------------------------------------------------
+# Reader
+# ------------------------------------------------------------------------------
+
+def load(path):
+    path = Path(path)
+    text = _read(path)
+    data = _parse(path, text)
+    top = _Table(path, _Source(text), data, (), "the description")
+    top.known(TOP_KEYS)
+    name, ports, ground = _cell(top)
+    unit_device, unit_w, unit_l = _unit(top)
+    devices = _devices(top, ports, unit_w, unit_l)
+    grids = _grids(top, devices)
+    return Description(str(path), name, ports, ground, unit_device, unit_w, unit_l, devices, grids)

@@ -1,0 +1,229 @@
+.. ==============================================================================
+.. design_review.rst  Review cases of the stage-1 MDAC and their coverage
+.. ==============================================================================
+
+==========================
+Stage-1 MDAC Design Review
+==========================
+
+1. Design Under Review
+======================
+
+Stage 1 of the SHA-less pipelined ADC is a fully differential 1.5-bit MDAC on
+sg13_hv_nmos and sg13_hv_pmos at 3.3 V and 20 MS/s. It contains a
+folded-cascode OTA with switched-capacitor CMFB, the common-centroid C1/C2 MIM
+array, two comparators at plus and minus Vref/4 and bootstrapped input
+switches, as planned in Alrune Architecture, section 7. The faults found in
+that plan are listed in the Design Review of the Stage-1 MDAC Plan under the
+keys R1 to R10. This document keeps them in the project's review table, each
+with its failing case, its severity, the fix now in the plan and the test or
+run that covers it. A second table holds four testbench cases (S1 to S4) from
+a second review.
+
+2. Findings of the Plan Review
+==============================
+
+Of the stage, only the C1/C2 MIM array (cell ``cap_array``), its reference
+cell ``cap_pair``, the centroid check and the summing-node coupling
+measurement are built, so most rows are still open. The findings R1 to R10
+and their coverage today are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - R1
+     - In PHI2 the sampling-switch well stays tied to the input terminal while
+       the far terminal holds VREFN or VOUT. A full-scale input near 10 MHz at
+       ss_hot forward biases the junction by 0.91 V (about 165 uA), which moves
+       a reference plate by 3.3 mV against a 0.5 mV settling band.
+     - High
+     - The well is joined to the input in PHI1 and to VSSA in PHI2, break
+       before make (Alrune Architecture, section 7.5).
+     - Open, issue to come. The well_forward_bias row of the sampling
+       testbench will cover it.
+   * - R2
+     - The settling sum at ss_hot came to 20.7 ns with tau nearer 2.25 ns than
+       2.0 ns, and PMOS sources of 280 uA under a 360 uA tail let a full-scale
+       step collapse a folding node for 5.7 ns or more.
+     - High
+     - Input devices run at 220 uA and PMOS sources at 550 uA (1.25 times the
+       tail). Tau is budgeted at 1.9 ns with wcs capacitors, for a settling
+       total of 19.4 ns (Alrune Architecture, sections 7.2 and 7.6).
+     - Open, issue to come. The settling row at ss_hot and the budget table
+       of the sizing study will cover it.
+   * - R3
+     - Both summing nodes are held at VCM in PHI1, which leaves the OTA open
+       loop. An offset of 0.34 mV times a gain of 7000 rails the outputs in
+       most mismatch samples, and PHI2 then opens with a 2.45 V slew of about
+       15 ns.
+     - High
+     - VOUTP is shorted to VOUTN in PHI1 while the CMFB holds the common mode
+       (Alrune Architecture, section 7.2).
+     - Open, issue to come. The settling testbench with a 3-sigma input
+       offset source and the residue_gain_mc row will cover it.
+   * - R4
+     - The MDAC samples through the input switch and the top-plate switch into
+       2 pF with a time constant near 200 ps, while a comparator that tracks
+       through a floating capacitor in series with its preamplifier input
+       reaches 20 to 100 ps, a mismatch of 80 to 90 % against the 10 % limit.
+     - High
+     - The comparator input network is a replica of the MDAC network (switch,
+       capacitor and top-plate switch) scaled by one factor. It is frozen at
+       the same PHI1E edge and compared at the start of PHI2 (Alrune
+       Architecture, section 7.4).
+     - Open, issue to come. The rc_match row, with each time constant read
+       at its held node, will cover it.
+   * - R5
+     - The residue_gain_mc row takes the sigma of 40 samples, whose 95th
+       percentile is 1.18 times the true sigma, while the old allocation
+       spent the whole 0.1 % and finite gain alone (76.6 dB with 0.27 pF of
+       Cin) took 0.033 %.
+     - High
+     - Mismatch is budgeted at 0.069 %, and the OTA must reach 81 dB at a
+       0.5 V swing at all corners. The gain-boosted OTA is brought forward if
+       the sizing study shows that the folded cascode falls short (Alrune
+       Architecture, section 7.1).
+     - Open, issue to come. The budget table of the sizing study, the
+       ota_dc_gain figure at all corners and the residue_gain_corners and
+       residue_gain_mc rows will cover it.
+   * - R6
+     - A TopMetal1 summing wire that crosses a Metal5 bottom-plate wire adds
+       0.2 to 0.36 fF per crossing by the kit's Magic coefficients (0.011 to
+       0.018 % of gain each). Shields on the same layer do not screen it.
+     - Medium
+     - Bottom plates leave on Metal4 under grounded Metal5, and summing wires
+       run only over grounded Metal5. The extracted coupling from a summing
+       node to any bottom-plate net must stay under 0.1 fF (Alrune
+       Architecture, section 6).
+     - Covered by ``make check-coupling`` (alrune/checks/coupling.py) and
+       tests/test_coupling.py. The check prints every summing-node coupling
+       and the C1/C2 ratio per side of the extracted ``cap_array``, and fails
+       when any coupling beyond a unit's lead share reaches 0.1 fF. The lead
+       share of one unit is taken from the extracted two-unit reference cell
+       ``cap_pair``.
+   * - R7
+     - A ring check on the merged Activ, pSD and Metal1 layers passes a ring
+       whose diffusion and contacts are removed on one side under intact
+       metal, and DRC and LVS pass it too. A wrong layer number finds no rings
+       or groups and passes.
+     - Medium
+     - Each ring layer is tested alone, with contacts on every side and
+       nBuLay under the hole. The expected rings and groups, with their
+       counts, come from the placement description (Alrune Architecture,
+       section 9).
+     - Partly covered. The centroid check (``make check-centroid``,
+       alrune/checks/centroid.py) takes its expected groups and counts from
+       the description and fails on zero units or a wrong layer
+       (tests/test_centroid.py). The ring check is not written yet and is
+       open, issue to come. Its test cases will be a cut diffusion under
+       intact metal, a cut NWell bridged by metal and a wrong layer number.
+   * - R8
+     - In a static PHI2 deck the summing nodes and the CMFB node have no DC
+       path, and one probe on one output mixes the differential and
+       common-mode loops. A 77 dB OTA with a CMFB loop gain of 300 then
+       prints 61.6 dB.
+     - High
+     - Charge-held nodes are set through bench-only 1 GH inductors from
+       steady-state sources, and an antiphase differential probe pair drives
+       the differential loop alone. Beta is measured in the same run (Alrune
+       Architecture, section 8).
+     - Open, issue to come. A second simulation at one point will cover it
+       by comparing the OTA gain from the probe with the open-loop gain of
+       the same OTA under ideal DC feedback.
+   * - R9
+     - A slow threshold ramp that resolves 1 mV needs about 400 conversions
+       per sample, or 16,000 cycles over 40 samples at 0.8 s or more per
+       cycle, far beyond the CI limit.
+     - High
+     - Thresholds are found by successive approximation in about 10
+       conversions, the residue levels share one transient and the THD record
+       has 64 points. Each testbench has a minutes limit, and the simulation
+       budget is about 2,000 cycles (Alrune Architecture, sections 8 and 11).
+     - Open, issue to come. CI timed on 2 cores (taskset) and the seconds per
+       cycle printed by each testbench will cover it. The CI run is to be
+       held within 60 minutes on 2 cores, but no testbench exists yet.
+   * - R10
+     - A plain 40 um NMOS measures 881 ohm at 2.15 V at ss_hot. The C1 and C2
+       bottom plates must go to different nodes in PHI2, and one shared
+       switch cannot serve them.
+     - Medium
+     - Each capacitor (C1P, C2P, C1N, C2N) has a bootstrapped switch of its
+       own, and each comparator replica has a scaled one (Alrune
+       Architecture, section 7.5).
+     - Open, issue to come. LVS of the stage and the sampling testbench will
+       cover it.
+
+3. Testbench Cases of the Second Review
+=======================================
+
+The second review found four cases in the testbench plan by reading it, and
+none of them has been simulated. None of the testbenches they concern (psrr,
+settling, residue) exists yet, so the fix column states the rule that each
+testbench must follow when it is built. The cases are listed in the table
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - S1
+     - The psrr testbench has no mismatch, so a VDDA tone moves VOUTP and
+       VOUTN equally and the row passes whatever the real rejection is. With
+       the PMOS source gates decoupled to VSSA, a 1 % mismatch between the
+       550 uA sources (gm about 5 mS) leaves 50 uA differential per volt of
+       ripple, which is 19 mV at the OTA input over 2.6 mS and about 45 mV
+       at the output over beta 0.43, for a PSRR of 33 dB referred to the gain
+       of 2.
+     - High
+     - The psrr testbench runs with fixed 3-sigma mismatch in the OTA input
+       pair, sources, sinks and capacitors, in both signs, and reports the
+       lowest PSRR.
+     - Not built yet (psrr testbench).
+   * - S2
+     - No testbench measures the output common mode or the stability of the
+       CMFB loop, and mismatch runs only at tt. An underdamped CMFB loop at
+       ff_cold can ring both outputs together by 200 mV or end PHI2 away from
+       1.65 V while every differential figure passes.
+     - Medium
+     - The settling testbench applies a common-mode disturbance at all
+       corners and fails when the output common mode rings, or ends PHI2
+       outside a band around 1.65 V that the testbench states.
+     - Not built yet (settling testbench).
+   * - S3
+     - The settling load is reset in PHI1, whereas a real next stage arrives
+       charged for the previous residue. For a step from a -1 V to a +1 V
+       residue the next stage's P-side bottom plates sit at 1.15 V when they
+       join VOUTP, and the extra 0.5 pC per side takes 2.3 ns at 220 uA, which
+       raises the ss_hot budget to 21.7 ns against the 20 ns limit while the
+       testbench reads 19.4 ns.
+     - High
+     - The settling testbench connects the 1 pF next-stage load only in PHI2,
+       precharged to the opposite full-scale residue, and the slewing budget
+       includes the extra charge per side.
+     - Not built yet (settling testbench).
+   * - S4
+     - The residue testbench turns three region slopes into one gain by no
+       stated rule. A centre slope of 1.9995 with outer slopes of 1.9975
+       averages to 1.9982 and passes the 1.998 limit, while every input beyond
+       the thresholds sees a gain 0.125 % low.
+     - High
+     - ``residue.gain`` is the region slope furthest from 2, the input levels
+       reach both ends of each region, and all three slopes are printed.
+     - Not built yet (residue testbench).
+
+4. Closing a Row
+================
+
+A row moves from open to covered only when the test or run named in it exists
+and passes in CI. A fix written into the plan does not close a row by itself.

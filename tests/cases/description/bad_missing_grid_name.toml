@@ -1,0 +1,35 @@
+# ==============================================================================
+# bad_missing_grid_name.toml  Grid without a name
+# ==============================================================================
+
+[cell]
+name   = "pair"
+ports  = ["X", "P", "N", "VSS"]
+ground = "VSS"
+
+[unit]
+device = "cap_cmim"
+w      = 10.0
+l      = 10.0
+
+[device.P]
+top    = "X"
+bottom = "P"
+
+[device.N]
+top    = "X"
+bottom = "N"
+
+[device.DUMMY]
+top    = "VSS"
+bottom = "VSS"
+dummy  = true
+
+[[grid]]
+legend = { A = "P", B = "N", D = "DUMMY" }
+rows   = """
+D D D D
+D A B D
+D B A D
+D D D D
+"""

@@ -1,0 +1,36 @@
+# ==============================================================================
+# bad_port_net.toml  Device top net missing from the ports
+# ==============================================================================
+
+[cell]
+name   = "pair"
+ports  = ["X", "P", "N", "VSS"]
+ground = "VSS"
+
+[unit]
+device = "cap_cmim"
+w      = 10.0
+l      = 10.0
+
+[device.P]
+top    = "X"
+bottom = "P"
+
+[device.N]
+top    = "Y"
+bottom = "N"
+
+[device.DUMMY]
+top    = "VSS"
+bottom = "VSS"
+dummy  = true
+
+[[grid]]
+name   = "caps"
+legend = { A = "P", B = "N", D = "DUMMY" }
+rows   = """
+D D D D
+D A B D
+D B A D
+D D D D
+"""

@@ -1,0 +1,39 @@
+# ==============================================================================
+# bad_rows_first_line.toml  Star in a grid that starts on the quote line
+# ==============================================================================
+
+[cell]
+name   = "pair"
+ports  = [
+    "X", "P",   # [[grid]]
+    "N", "VSS",
+]
+ground = "VSS"
+
+[unit]
+device = "cap_cmim"
+w      = 10.0
+l      = 10.0
+
+[device.P]
+top    = "X"
+bottom = "P"
+
+[device.N]
+top    = "X"
+bottom = "N"
+
+[device.DUMMY]
+top    = "VSS"
+bottom = "VSS"
+dummy  = true
+
+# [[grid]] name = "old"
+[[grid]]
+name   = "caps"
+legend = { A = "P", B = "N", D = "DUMMY" }
+rows   = """D D D D
+D A B D
+D B A *
+D D D D
+"""

@@ -1,0 +1,40 @@
+# ==============================================================================
+# good_legend_table.toml  Legend written as a sub-table
+# ==============================================================================
+
+[cell]
+name   = "pair"
+ports  = ["X", "P", "N", "VSS"]
+ground = "VSS"
+
+[unit]
+device = "cap_cmim"
+w      = 10.0
+l      = 10.0
+
+[device.P]
+top    = "X"
+bottom = "P"
+
+[device.N]
+top    = "X"
+bottom = "N"
+
+[device.DUMMY]
+top    = "VSS"
+bottom = "VSS"
+dummy  = true
+
+[[grid]]
+name   = "caps"
+rows   = """
+D D D D
+D A B D
+D B A D
+D D D D
+"""
+
+[grid.legend]
+A = "P"
+B = "N"
+D = "DUMMY"

@@ -1,0 +1,60 @@
+# Alrune
+
+Alrune is a Python library of matched analog layout primitives on IHP SG13G2.
+Each cell is written once, as a placement description in TOML. The tiler
+turns the description into GDS through klayout.db and the netlister turns the
+same description into a SPICE subcircuit, so LVS compares two outputs of one
+source. The first block built from it is stage 1 of a SHA-less pipelined ADC:
+a fully differential 1.5-bit MDAC on sg13_hv_nmos and sg13_hv_pmos at 3.3 V.
+
+## 1. Cells
+
+The cells drawn so far are listed below. Each is signed off as drawn, with
+drc, lvs and pex of the `signoff` command.
+
+| Cell        | Description                                                          |
+|-------------|----------------------------------------------------------------------|
+| `cap_array` | C1/C2 common-centroid array, four 250 fF cap_cmim units per capacitor, dummy ring, shielded summing wires |
+| `cap_pair`  | one unit of each summing side, the reference for the coupling measurement |
+
+## 2. Set-up
+
+The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic,
+Netgen, KLayout, ngspice and the sign-off tool `signoff` on the path. Two
+commands are used.
+
+| Command     | What it does                                                                 |
+|-------------|------------------------------------------------------------------------------|
+| `make`      | installs the Python dependencies into `.venv` and builds every layout and netlist from source |
+| `make test` | runs pytest, then `signoff run signoff/mdac.toml`                            |
+
+`signoff` judges what the project has built and builds nothing itself. Its
+last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that every failing item stands in `signoff/pending`, the list of open
+items, which CI prints on every run.
+
+## 3. Other targets
+
+The targets below are used while designing.
+
+| Target                | What it does                                                       |
+|-----------------------|--------------------------------------------------------------------|
+| `make views`          | copies the built netlists to `cells/*.spice`, the committed views  |
+| `make check-centroid` | centroid coincidence of the MIM groups of `cap_array`, on its GDS  |
+| `make check-coupling` | extracts `cap_array` and `cap_pair` and prints every summing-node coupling and the C1/C2 ratio per side |
+| `make signoff`        | `signoff run signoff/mdac.toml` alone                              |
+
+## 4. Layout
+
+The folders are arranged by what they produce.
+
+| Folder            | Contents                                                |
+|-------------------|---------------------------------------------------------|
+| `alrune/pdk`      | layer numbers read from the kit, rule table             |
+| `alrune/devices`  | cap_cmim unit and shape helpers                         |
+| `alrune/compiler` | description reader, tiler, netlister, build command     |
+| `alrune/checks`   | centroid coincidence and summing-node coupling          |
+| `cells`           | placement descriptions and committed netlist views      |
+| `signoff`         | sign-off configuration, locked limits, open items       |
+| `tests`           | pytest, with `cases/`, `fixtures/` and `faults/`        |
+| `doc`             | design review table                                     |
