@@ -41,7 +41,9 @@ SLOT_SHIELD_B = 2
 SLOT_LEFT     = 3
 SLOT_SHIELD_C = 4
 
-# Summing lead and bottom-plate tab heights above the plate's lower edge
+# Summing lead and bottom-plate tab heights above the plate's lower edge. The
+# Via4 of a bottom plate sits on a tab outside the plate, 0.85 um from the MIM,
+# because Magic's deck still keeps Via4 0.81 um off a MIM bottom plate.
 LEAD_Y      = 10000
 TAB_Y       = 1500
 TAB_HEIGHT  = 2000
@@ -63,7 +65,7 @@ TOPVIA      = nm(rule("TV1.a"))
 TOPVIA_TM   = nm(rule("TV1.d"))
 TOPVIA_M5   = nm(rule("TV1.c"))
 TOPVIA_STEP = 3000
-MIM_KEEPOUT = 1000
+MIM_KEEPOUT = 1000      # no shield tie near a MIM edge
 
 
 # ------------------------------------------------------------------------------
