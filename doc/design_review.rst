@@ -106,7 +106,9 @@ and their coverage today are listed in the table below.
        and the C1/C2 ratio per side of the extracted ``cap_array``, and fails
        when any coupling beyond a unit's lead share reaches 0.1 fF. The lead
        share of one unit is taken from the extracted two-unit reference cell
-       ``cap_pair``.
+       ``cap_pair``. The planted fault ``row_shields_removed`` of the sign-off
+       configuration takes the shields out from between the rows, and the
+       check then reads 0.58 fF and fails.
    * - R7
      - A ring check on the merged Activ, pSD and Metal1 layers passes a ring
        whose diffusion and contacts are removed on one side under intact

@@ -1,0 +1,120 @@
+.. ==============================================================================
+.. cap_array.rst  Datasheet of the C1/C2 common-centroid MIM array
+.. ==============================================================================
+
+=========================
+cap_array C1/C2 MIM Array
+=========================
+
+1. Description
+==============
+
+``cap_array`` holds the sampling and feedback capacitors of the stage-1 MDAC,
+C1 and C2 of both sides, in one 6 by 6 grid of cap_cmim units. Each capacitor
+is four units of 12.91 um by 12.91 um, placed in two halves of two so that the
+four capacitors share one centroid at the array centre. A ring of 20 dummy
+units, with both plates on VSSA, surrounds the 16 active units. The cell is
+drawn and netlisted from ``cells/cap_array.toml``.
+
+The top plate of every unit joins its summing node (XP or XN) through a
+TopMetal1 lead. Summing wires run between grounded TopMetal1 shields and only
+over grounded Metal5. Each bottom plate leaves its unit on Metal4 under the
+grounded Metal5 and reaches its port on Metal3 tracks and Metal4 buses. A
+grounded shield line over a grounded Metal5 strip separates every two rows, so
+no top plate faces the bottom plate of another capacitor. XP is collected above
+the array and XN below it, so the two summing nets never cross.
+
+2. Ports
+========
+
+The ports are listed below, in the order of the subcircuit.
+
+======== ============ =====================================================
+Port     Layer        Function
+======== ============ =====================================================
+XP       TopMetal1    summing node of the P side, top plates of C1P and C2P
+XN       TopMetal1    summing node of the N side, top plates of C1N and C2N
+C1P      Metal4       bottom plate of C1P
+C2P      Metal4       bottom plate of C2P
+C1N      Metal4       bottom plate of C1N
+C2N      Metal4       bottom plate of C2N
+VSSA     Metal5       shields, grounded Metal5 and both plates of the dummies
+======== ============ =====================================================
+
+3. Figures
+==========
+
+The figures below were taken from the runs named in the last column, on the
+layout built from commit 0d2f6c6. Capacitances are from Magic's extraction at
+the typical corner. Device capacitance is the area term at the kit's
+1.5 fF/um2. The model's sidewall term adds about 2.07 fF to every unit and so
+leaves the ratio unchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Value
+     - Run
+   * - Cell size
+     - 200.58 um by 121.06 um
+     - layout bounding box
+   * - Area (cap_array.area_um2)
+     - 24282 um2
+     - ``signoff run``
+   * - DRC, LVS and extraction
+     - pass, 16 devices and 7 ports
+     - ``signoff run``
+   * - Centroid offset of every group
+     - 0.00 dbu
+     - ``make check-centroid``
+   * - Device capacitance per capacitor
+     - 1000.0 fF
+     - ``make check-coupling``
+   * - Own lead share per unit, P and N side
+     - 1.068 fF, 1.066 fF
+     - ``make check-coupling``
+   * - Wiring to the summing node, C1P and C2P
+     - 4.278 fF, 4.278 fF
+     - ``make check-coupling``
+   * - Wiring to the summing node, C1N and C2N
+     - 4.270 fF, 4.268 fF
+     - ``make check-coupling``
+   * - C1/C2 ratio, P and N side
+     - 1.000000, 1.000002
+     - ``make check-coupling``
+   * - Worst summing-node coupling beyond own share
+     - 0.0071 fF (XN to C1P)
+     - ``make check-coupling``
+
+The worst coupling is held under 0.1 fF by the coupling check. Without the
+shields between rows (the planted fault ``row_shields_removed``) the same
+check reads 0.58 fF from XP to C1N and fails.
+
+4. Rules Used
+=============
+
+Every dimension of the array comes from the rule table in ``alrune/pdk``
+under the rule names of the SG13G2 Layout Rules. The values below are not
+rules but spacings chosen for the array.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 15 55
+
+   * - Spacing
+     - Value
+     - Reason
+   * - Shield to plate edge
+     - 0.90 um
+     - TM1.b from the top plate, which is inset 0.155 um in the MIM
+   * - Grounded Metal5 to plate
+     - 1.00 um
+     - above Mn.f, with room for the bottom-plate tab
+   * - Via4 to MIM
+     - 0.85 um
+     - Magic's deck keeps Via4 0.81 um off a MIM bottom plate
+   * - Vmim space
+     - 0.84 um
+     - as in the kit's cmim cells

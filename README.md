@@ -57,4 +57,4 @@ The folders are arranged by what they produce.
 | `cells`           | placement descriptions and committed netlist views      |
 | `signoff`         | sign-off configuration, locked limits, open items       |
 | `tests`           | pytest, with `cases/`, `fixtures/` and `faults/`        |
-| `doc`             | design review table                                     |
+| `doc`             | design review table, cell datasheets                    |
