@@ -120,9 +120,10 @@ def test_cap_array():
     assert len(sites) == 36
     assert description.expected_groups() == {"VSSA": 20, "C1P": 4, "C2P": 4, "C1N": 4, "C2N": 4}
 
-    # Centroids by hand: A sits at rows 1, 2, 3, 4 and columns 1, 3, 2, 4, and
-    # B, C and E likewise take each inner row and column once, so every mean
-    # is 10 / 4 = 2.5, the centre of the 6 by 6 grid at (0 + 5) / 2.
+    # Hand calculation of the centroids: A sits at rows 1, 2, 3, 4 and
+    # columns 1, 3, 2, 4, and B, C and E likewise take each inner row and
+    # column once, so every mean is 10 / 4 = 2.5, the centre of the 6 by 6
+    # grid at (0 + 5) / 2.
     for device in description.devices.values():
         if device.dummy:
             continue
