@@ -14,7 +14,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds the process kits)
 endif
 
-.PHONY: all views check-centroid check-coupling test signoff clean
+.PHONY: all views check-centroid check-coupling cap-mismatch test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS)
@@ -51,6 +51,16 @@ check-coupling: build/gds/cap_array.gds build/gds/cap_pair.gds
 	signoff extract $(CONFIG) cap_array cap_pair
 	$(PY) -m alrune.checks.coupling cells/cap_array.toml build/extracted/cap_array.spice \
 	    cells/cap_pair.toml build/extracted/cap_pair.spice
+
+# ------------------------------------------------------------------------------
+# Characterisation
+# ------------------------------------------------------------------------------
+
+cap-mismatch: build/gds/cap_array.gds
+	signoff extract $(CONFIG) cap_array
+	$(PY) benches/cap_mismatch.py build/extracted/cap_array.spice --samples $(SAMPLES)
+
+SAMPLES ?= 40
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

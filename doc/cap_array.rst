@@ -92,7 +92,57 @@ The worst coupling is held under 0.1 fF by the coupling check. Without the
 shields between rows (the planted fault ``row_shields_removed``) the same
 check reads 0.58 fF from XP to C1N and fails.
 
-4. Rules Used
+4. Mismatch
+===========
+
+The C1/C2 ratio was simulated on the extracted netlist with the kit's
+cap_cmim mismatch model, which gives every unit a relative sigma of
+1 % / sqrt(area in um2), with each sample a fixed ngspice seed. The hand
+calculation takes four independent units per capacitor. The figures are
+listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - Hand calculation
+     - 40 samples
+     - 300 samples
+     - Budget
+   * - Sigma of C1P/C2P
+     - 0.0548 %
+     - 0.0474 %
+     - 0.0529 %
+     -
+   * - Sigma of C1N/C2N
+     - 0.0548 %
+     - 0.0520 %
+     - 0.0578 %
+     -
+   * - Sigma of the differential gain
+     - 0.0194 %
+     - 0.0164 %
+     - 0.0199 %
+     -
+   * - 3 sigma of the differential gain
+     - 0.0581 %
+     - 0.0493 %
+     - 0.0596 %
+     - 0.069 %
+   * - Mean of C1P with wiring and sidewall
+     -
+     - 1012.54 fF
+     - 1012.55 fF
+     -
+
+The 40-sample column is from ``make cap-mismatch`` (seeds 1 to 40), which
+the test suite runs in CI, and the 300-sample column from
+``make cap-mismatch SAMPLES=300`` (seeds 1 to 300), both on commit 0ccc564.
+The budget is the mismatch share of the residue-gain error in Alrune
+Architecture, section 7.1.
+
+5. Rules Used
 =============
 
 Every dimension of the array comes from the rule table in ``alrune/pdk``

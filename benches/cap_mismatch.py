@@ -1,0 +1,176 @@
+# ==============================================================================
+# cap_mismatch.py  Monte Carlo of the cap array C1/C2 ratio
+# ==============================================================================
+
+import argparse
+import math
+import os
+import re
+import statistics
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT      = Path(__file__).resolve().parents[1]
+DECK      = ROOT / "benches" / "cap_mismatch.sp"
+MODEL_DIR = ("ihp-sg13g2", "libs.tech", "ngspice", "models")
+FIGURES   = ("c1p_f", "c2p_f", "c1n_f", "c2n_f")
+BUDGET    = 0.069
+AGREEMENT = (0.5, 2.0)
+
+
+class BenchError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Kit
+# ------------------------------------------------------------------------------
+
+def models():
+    base = os.environ.get("PDK_ROOT")
+    if not base:
+        raise BenchError("PDK_ROOT is not set")
+    folder = Path(base).joinpath(*MODEL_DIR)
+    corners = folder / "cornerCAP.lib"
+    mismatch = folder / "capacitors_mod_mismatch.lib"
+    for path in (corners, mismatch):
+        if not path.is_file():
+            raise BenchError(f"model file not found: {path}")
+    return corners, mismatch
+
+
+def area_coefficient(mismatch_lib):
+    """Relative sigma of a 1 um2 MIM, from the agauss term of cap_cmim."""
+    text = Path(mismatch_lib).read_text()
+    block = re.search(r"^\.subckt\s+cap_cmim\b(.*?)^\.ends\s+cap_cmim", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not block:
+        raise BenchError(f"{mismatch_lib}: no cap_cmim subcircuit")
+    found = re.search(r"agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,", block[1])
+    if not found or "sqrt(l*w*1e12)" not in re.sub(r"\s", "", block[1]).lower():
+        raise BenchError(f"{mismatch_lib}: cap_cmim has no agauss term scaled by the root of its area")
+    return float(found[1])
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def parse(text, where):
+    values = {}
+    for line in text.splitlines():
+        found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
+        if found and found[1] in FIGURES:
+            try:
+                values[found[1]] = float(found[2])
+            except ValueError:
+                raise BenchError(f"{where}: {found[1]} is not a number: {found[2]}") from None
+    missing = [name for name in FIGURES if name not in values]
+    if missing:
+        raise BenchError(f"{where}: ngspice printed no {', '.join(missing)}")
+    bad = [name for name in FIGURES if not values[name] > 0 or not math.isfinite(values[name])]
+    if bad:
+        raise BenchError(f"{where}: {', '.join(bad)} not a positive capacitance")
+    return values
+
+
+def run_sample(folder, netlist, corners, seed):
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = DECK.read_text().replace("{models}", str(corners)).replace("{netlist}", str(Path(netlist).resolve()))
+    deck = deck.replace("{seed}", str(seed))
+    (folder / "deck.sp").write_text(deck)
+    (folder / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
+    (folder / f"seed{seed}.out").write_text(done.stdout + done.stderr)
+    if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.IGNORECASE | re.MULTILINE):
+        raise BenchError(f"ngspice failed for seed {seed}, see {folder / f'seed{seed}.out'}")
+    return parse(done.stdout, f"seed {seed}")
+
+
+# ------------------------------------------------------------------------------
+# Statistics
+# ------------------------------------------------------------------------------
+
+def summarise(samples, coefficient, unit_area, units):
+    if len(samples) < 2:
+        raise BenchError("at least two samples are needed for a sigma")
+    ratio_p = [s["c1p_f"] / s["c2p_f"] for s in samples]
+    ratio_n = [s["c1n_f"] / s["c2n_f"] for s in samples]
+    gain = [(2 + rp + rn) / 2 for rp, rn in zip(ratio_p, ratio_n)]
+
+    def sigma_pct(values):
+        return 100 * statistics.stdev(values) / statistics.fmean(values)
+
+    unit = 100 * coefficient / math.sqrt(unit_area)
+    capacitor = unit / math.sqrt(units)
+    hand = {
+        "unit_sigma_pct":  unit,
+        "cap_sigma_pct":   capacitor,
+        "ratio_sigma_pct": capacitor * math.sqrt(2),
+        "gain_sigma_pct":  capacitor * math.sqrt(2) / 2 / math.sqrt(2),
+    }
+    measured = {
+        "ratio_p_sigma_pct": sigma_pct(ratio_p),
+        "ratio_n_sigma_pct": sigma_pct(ratio_n),
+        "gain_sigma_pct":    sigma_pct(gain),
+        "gain_3sigma_pct":   3 * sigma_pct(gain),
+        "c1p_mean_ff":       statistics.fmean(s["c1p_f"] for s in samples) * 1e15,
+    }
+    return measured, hand
+
+
+def agreement(measured, hand):
+    low, high = AGREEMENT
+    pairs = (("ratio_p_sigma_pct", "ratio_sigma_pct"), ("ratio_n_sigma_pct", "ratio_sigma_pct"),
+             ("gain_sigma_pct", "gain_sigma_pct"))
+    problems = []
+    for name, reference in pairs:
+        factor = measured[name] / hand[reference]
+        if not low <= factor <= high:
+            problems.append(f"{name} is {factor:.2f} times the hand calculation")
+    return problems
+
+
+# ------------------------------------------------------------------------------
+# Command line
+# ------------------------------------------------------------------------------
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 benches/cap_mismatch.py")
+    parser.add_argument("netlist", help="extracted cap_array netlist")
+    parser.add_argument("--samples", type=int, default=40)
+    parser.add_argument("--first-seed", type=int, default=1)
+    parser.add_argument("--folder", default="build/bench/cap_mismatch")
+    parser.add_argument("--unit-area", type=float, default=12.91 * 12.91, help="um2")
+    parser.add_argument("--units", type=int, default=4, help="units per capacitor")
+    args = parser.parse_args(argv)
+
+    try:
+        if not Path(args.netlist).is_file():
+            raise BenchError(f"extracted netlist not found: {args.netlist}")
+        corners, mismatch = models()
+        coefficient = area_coefficient(mismatch)
+        samples = [run_sample(Path(args.folder), args.netlist, corners, seed)
+                   for seed in range(args.first_seed, args.first_seed + args.samples)]
+        measured, hand = summarise(samples, coefficient, args.unit_area, args.units)
+    except (BenchError, OSError, subprocess.TimeoutExpired) as error:
+        print(f"cap_mismatch: FAIL {error}")
+        return 1
+
+    print(f"samples = {args.samples}")
+    print(f"seeds = {args.first_seed} to {args.first_seed + args.samples - 1}")
+    for name, value in measured.items():
+        print(f"{name} = {value:.5f}")
+    for name, value in hand.items():
+        print(f"hand_{name} = {value:.5f}")
+    print(f"budget_gain_3sigma_pct = {BUDGET}")
+    problems = agreement(measured, hand)
+    if problems:
+        print("cap_mismatch: FAIL " + "; ".join(problems))
+        return 1
+    print(f"cap_mismatch: PASS sigmas within {AGREEMENT[0]:g} to {AGREEMENT[1]:g} times the hand calculation")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

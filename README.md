@@ -42,6 +42,7 @@ The targets below are used while designing.
 | `make views`          | copies the built netlists to `cells/*.spice`, the committed views  |
 | `make check-centroid` | centroid coincidence of the MIM groups of `cap_array`, on its GDS  |
 | `make check-coupling` | extracts `cap_array` and `cap_pair` and prints every summing-node coupling and the C1/C2 ratio per side |
+| `make cap-mismatch`   | Monte Carlo of the C1/C2 ratio of the extracted `cap_array` (`SAMPLES=40`) |
 | `make signoff`        | `signoff run signoff/mdac.toml` alone                              |
 
 ## 4. Layout
@@ -56,5 +57,6 @@ The folders are arranged by what they produce.
 | `alrune/checks`   | centroid coincidence and summing-node coupling          |
 | `cells`           | placement descriptions and committed netlist views      |
 | `signoff`         | sign-off configuration, locked limits, open items       |
+| `benches`         | ngspice decks and their runners                         |
 | `tests`           | pytest, with `cases/`, `fixtures/` and `faults/`        |
 | `doc`             | design review table, cell datasheets                    |
