@@ -138,9 +138,11 @@ listed below.
 
 The 40-sample column is from ``make cap-mismatch`` (seeds 1 to 40), which
 the test suite runs in CI, and the 300-sample column from
-``make cap-mismatch SAMPLES=300`` (seeds 1 to 300), both on commit 0ccc564.
+``make cap-mismatch SAMPLES=300`` (seeds 1 to 300), both on commit 510d60e.
 The budget is the mismatch share of the residue-gain error in Alrune
-Architecture, section 7.1.
+Architecture, section 7.1. The mean of C1P agrees with the sum of its area
+term (1000.01 fF), the model's sidewall term (4 units of 51.64 um at
+0.04 fF/um, 8.26 fF) and its extracted wiring (4.28 fF).
 
 5. Rules Used
 =============
