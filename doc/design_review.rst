@@ -91,7 +91,10 @@ and their coverage today are listed in the table below.
        Architecture, section 7.1).
      - Open, issue to come. The budget table of the sizing study, the
        ota_dc_gain figure at all corners and the residue_gain_corners and
-       residue_gain_mc rows will cover it.
+       residue_gain_mc rows will cover it. The capacitor term alone is
+       simulated on the extracted ``cap_array`` by ``make cap-mismatch``
+       (tests/test_cap_mismatch.py), at 0.049 % for 3 sigma of the gain over
+       40 samples against the 0.069 % allowed.
    * - R6
      - A TopMetal1 summing wire that crosses a Metal5 bottom-plate wire adds
        0.2 to 0.36 fF per crossing by the kit's Magic coefficients (0.011 to
