@@ -104,7 +104,7 @@ def test_forty_samples_of_the_extracted_array(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout.strip().splitlines()[-1].startswith("cap_mismatch: PASS")
 
-    # C1P by hand: area 4 x 166.67 um2 x 1.5 fF/um2 = 1000.01 fF, sidewall
-    # 4 x 51.64 um x 0.04 fF/um = 8.26 fF, wiring to XP about 4.28 fF.
+    # Hand calculation of C1P: area 4 x 166.67 um2 x 1.5 fF/um2 = 1000.01 fF,
+    # sidewall 4 x 51.64 um x 0.04 fF/um = 8.26 fF, wiring to XP about 4.28 fF.
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     assert float(figures["c1p_mean_ff"]) == pytest.approx(1000.01 + 8.26 + 4.28, abs=1.0)

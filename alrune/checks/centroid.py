@@ -9,6 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
+from alrune.checks import command_line
 from alrune.compiler import description as spec
 from alrune.pdk import KitError, layer
 
@@ -349,21 +350,8 @@ def report(result):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) != 2:
-        print(USAGE, file=sys.stderr)
-        print("centroid: FAIL expected a description and a GDS file")
-        return 1
-
-    # A crash must still read as a failure, never as a silent pass
-    try:
-        result = measure(*args)
-        text = report(result)
-    except Exception as error:
-        print(f"centroid: FAIL internal error, {type(error).__name__}: {error}")
-        return 1
-    print(text)
-    return 0 if result.passed else 1
+    return command_line("centroid", 2, (USAGE, "expected a description and a GDS file"), 1,
+                        measure, report, lambda result: 0 if result.passed else 1, argv)
 
 
 if __name__ == "__main__":

@@ -8,6 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from alrune.checks import command_line
 from alrune.compiler import description as spec
 from alrune.pdk import KitError, kit_root
 
@@ -472,21 +473,9 @@ def report(result):
 # ------------------------------------------------------------------------------
 
 def main(argv=None):
-    args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) != 4:
-        print(USAGE, file=sys.stderr)
-        print("coupling: FAIL cannot read input, expected two descriptions and two extracted netlists")
-        return 2
-
-    # A crash must still read as a failure, never as a silent pass
-    try:
-        result = measure(*args)
-        text = report(result)
-    except Exception as error:
-        print(f"coupling: FAIL internal error, {type(error).__name__}: {error}")
-        return 1
-    print(text)
-    return result.exit_code
+    return command_line("coupling", 4,
+                        (USAGE, "cannot read input, expected two descriptions and two extracted netlists"), 2,
+                        measure, report, lambda result: result.exit_code, argv)
 
 
 if __name__ == "__main__":
