@@ -56,11 +56,11 @@ check-coupling: build/gds/cap_array.gds build/gds/cap_pair.gds
 # Characterisation
 # ------------------------------------------------------------------------------
 
+SAMPLES ?= 40
+
 cap-mismatch: build/gds/cap_array.gds
 	signoff extract $(CONFIG) cap_array
 	$(PY) benches/cap_mismatch.py build/extracted/cap_array.spice --samples $(SAMPLES)
-
-SAMPLES ?= 40
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

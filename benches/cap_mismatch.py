@@ -4,16 +4,18 @@
 
 import argparse
 import math
-import os
 import re
 import statistics
 import subprocess
 import sys
 from pathlib import Path
 
+from alrune.compiler.description import DescriptionError, load
+from alrune.pdk import KitError, kit_root
+
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "benches" / "cap_mismatch.sp"
-MODEL_DIR = ("ihp-sg13g2", "libs.tech", "ngspice", "models")
+MODEL_DIR = ("libs.tech", "ngspice", "models")
 FIGURES   = ("c1p_f", "c2p_f", "c1n_f", "c2n_f")
 BUDGET    = 0.069
 AGREEMENT = (0.5, 2.0)
@@ -28,10 +30,10 @@ class BenchError(Exception):
 # ------------------------------------------------------------------------------
 
 def models():
-    base = os.environ.get("PDK_ROOT")
-    if not base:
-        raise BenchError("PDK_ROOT is not set")
-    folder = Path(base).joinpath(*MODEL_DIR)
+    try:
+        folder = kit_root().joinpath(*MODEL_DIR)
+    except KitError as error:
+        raise BenchError(str(error)) from None
     corners = folder / "cornerCAP.lib"
     mismatch = folder / "capacitors_mod_mismatch.lib"
     for path in (corners, mismatch):
@@ -50,6 +52,23 @@ def area_coefficient(mismatch_lib):
     if not found or "sqrt(l*w*1e12)" not in re.sub(r"\s", "", block[1]).lower():
         raise BenchError(f"{mismatch_lib}: cap_cmim has no agauss term scaled by the root of its area")
     return float(found[1])
+
+
+def unit_size(description):
+    """Unit area in um2 and units per capacitor, which must be alike for all."""
+    try:
+        cell = load(description)
+    except DescriptionError as error:
+        raise BenchError(f"bad description {error}") from None
+    areas = {device.w * device.l for device in cell.devices.values() if not device.dummy}
+    counts = {}
+    for grid in cell.grids:
+        for site in cell.sites(grid):
+            if not site.device.dummy:
+                counts[site.device.name] = counts.get(site.device.name, 0) + 1
+    if len(areas) != 1 or len(set(counts.values())) != 1:
+        raise BenchError(f"{description}: capacitors differ in unit size or count")
+    return areas.pop(), counts.popitem()[1]
 
 
 # ------------------------------------------------------------------------------
@@ -141,18 +160,18 @@ def main(argv=None):
     parser.add_argument("--samples", type=int, default=40)
     parser.add_argument("--first-seed", type=int, default=1)
     parser.add_argument("--folder", default="build/bench/cap_mismatch")
-    parser.add_argument("--unit-area", type=float, default=12.91 * 12.91, help="um2")
-    parser.add_argument("--units", type=int, default=4, help="units per capacitor")
+    parser.add_argument("--description", default="cells/cap_array.toml")
     args = parser.parse_args(argv)
 
     try:
         if not Path(args.netlist).is_file():
             raise BenchError(f"extracted netlist not found: {args.netlist}")
+        unit_area, units = unit_size(args.description)
         corners, mismatch = models()
         coefficient = area_coefficient(mismatch)
         samples = [run_sample(Path(args.folder), args.netlist, corners, seed)
                    for seed in range(args.first_seed, args.first_seed + args.samples)]
-        measured, hand = summarise(samples, coefficient, args.unit_area, args.units)
+        measured, hand = summarise(samples, coefficient, unit_area, units)
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:
         print(f"cap_mismatch: FAIL {error}")
         return 1

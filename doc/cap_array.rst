@@ -47,8 +47,9 @@ VSSA     Metal5       shields, grounded Metal5 and both plates of the dummies
 The figures below were taken from the runs named in the last column, on the
 layout built from commit 0d2f6c6. Capacitances are from Magic's extraction at
 the typical corner. Device capacitance is the area term at the kit's
-1.5 fF/um2. The model's sidewall term adds about 2.07 fF to every unit and so
-leaves the ratio unchanged.
+1.5 fF/um2. The model's sidewall term adds about 2.07 fF to every unit (a
+hand calculation, 51.64 um of perimeter at 0.04 fF/um) and so leaves the
+ratio unchanged.
 
 .. list-table::
    :header-rows: 1
@@ -90,7 +91,8 @@ leaves the ratio unchanged.
 
 The worst coupling is held under 0.1 fF by the coupling check. Without the
 shields between rows (the planted fault ``row_shields_removed``) the same
-check reads 0.58 fF from XP to C1N and fails.
+check reads 0.58 fF from XP to C1N and fails, in the fault run of
+``signoff run`` on commit 34aeeeb.
 
 4. Mismatch
 ===========

@@ -111,7 +111,8 @@ and their coverage today are listed in the table below.
        share of one unit is taken from the extracted two-unit reference cell
        ``cap_pair``. The planted fault ``row_shields_removed`` of the sign-off
        configuration takes the shields out from between the rows, and the
-       check then reads 0.58 fF and fails.
+       check then reads 0.58 fF and fails (fault run of ``signoff run`` on
+       commit 34aeeeb).
    * - R7
      - A ring check on the merged Activ, pSD and Metal1 layers passes a ring
        whose diffusion and contacts are removed on one side under intact

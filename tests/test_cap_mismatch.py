@@ -48,8 +48,19 @@ def test_library_without_area_term_fails():
 
 def test_missing_kit_fails(monkeypatch, tmp_path):
     monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
-    with pytest.raises(bench.BenchError, match="model file not found"):
+    with pytest.raises(bench.BenchError, match="not found"):
         bench.models()
+
+
+def test_unit_size_comes_from_the_description():
+    area, units = bench.unit_size(ROOT / "cells" / "cap_array.toml")
+    assert area == pytest.approx(12.91 * 12.91, abs=1e-9)
+    assert units == 4
+
+
+def test_missing_description_fails(tmp_path):
+    with pytest.raises(bench.BenchError, match="bad description"):
+        bench.unit_size(tmp_path / "absent.toml")
 
 
 # ------------------------------------------------------------------------------

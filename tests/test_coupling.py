@@ -66,25 +66,19 @@ def test_bad_numbers(text):
 # Limit
 # ------------------------------------------------------------------------------
 
-def test_just_under_limit_passes():
-    result = small("array_pass.spice")
-    assert result.passed, result.problems
+@pytest.mark.parametrize("case, excess, code, verdict", [
+    ("array_pass.spice", 0.099, 0, "PASS"),
+    ("array_fail.spice", 0.101, 1, "FAIL"),
+])
+def test_limit_edges(case, excess, code, verdict):
+    result = small(case)
+    assert result.passed is (code == 0), result.problems
     assert (result.worst.summing, result.worst.bottom) == ("XP", "C2N")
-    assert result.worst.excess == pytest.approx(0.099, abs=1e-9)
+    assert result.worst.excess == pytest.approx(excess, abs=1e-9)
 
-    code, output = run(CASES / "array_pass.spice")
-    assert code == 0, output
-    assert last_line(output).startswith("coupling: PASS worst pair XP C2N excess 0.0990 fF")
-
-
-def test_just_over_limit_fails():
-    result = small("array_fail.spice")
-    assert not result.passed
-    assert result.worst.excess == pytest.approx(0.101, abs=1e-9)
-
-    code, output = run(CASES / "array_fail.spice")
-    assert code == 1, output
-    assert last_line(output).startswith("coupling: FAIL worst pair XP C2N excess 0.1010 fF")
+    returned, output = run(CASES / case)
+    assert returned == code, output
+    assert last_line(output).startswith(f"coupling: {verdict} worst pair XP C2N excess {excess:.4f} fF")
 
 
 def test_share_is_taken_per_side():
