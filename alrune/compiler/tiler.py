@@ -66,6 +66,7 @@ TOPVIA_TM   = nm(rule("TV1.d"))
 TOPVIA_M5   = nm(rule("TV1.c"))
 TOPVIA_STEP = 3000
 MIM_KEEPOUT = 1000      # no shield tie near a MIM edge
+PIECE_VERTICES = 8      # complement pieces for the via tests
 
 
 # ------------------------------------------------------------------------------
@@ -255,11 +256,8 @@ def tile_mim_array(description):
             shield(x1, y, x2, inner_top)
 
     # shield ties
-    tm_ground = shields.merged()
-    m5_ground = grounded.merged()
-    keepout = canvas.region("MIM").sized(MIM_KEEPOUT)
-    placed = db.Region()
     half = TOPVIA // 2
+    candidates = []
     for piece in shields.each():
         box = piece.bbox()
         along_x = box.width() >= box.height()
@@ -268,21 +266,75 @@ def tile_mim_array(description):
         for position in range(start + TOPVIA_TM + half, stop - TOPVIA_TM - half + 1, TOPVIA_STEP):
             x, y = (position, middle) if along_x else (middle, position)
             x, y = x // 5 * 5, y // 5 * 5
-            via = db.Box(x - half, y - half, x - half + TOPVIA, y - half + TOPVIA)
-            if not _holds(tm_ground, via.enlarged(TOPVIA_TM, TOPVIA_TM)):
-                continue
-            if not _holds(m5_ground, via.enlarged(TOPVIA_M5, TOPVIA_M5)):
-                continue
-            probe = db.Region(via)
-            if not keepout.interacting(probe).is_empty():
-                continue
-            if not placed.interacting(probe.sized(TOPVIA)).is_empty():
-                continue
-            placed.insert(via)
-            canvas.box("TopVia1", via.left, via.bottom, via.right, via.top)
+            candidates.append(db.Box(x - half, y - half, x - half + TOPVIA, y - half + TOPVIA))
+
+    keepout = canvas.region("MIM").sized(MIM_KEEPOUT)
+    allowed = (_inside(candidates, TOPVIA_TM, shields.merged())
+               & _inside(candidates, TOPVIA_M5, grounded.merged()))
+    allowed -= {_key(p.bbox()) for p in _loose(candidates).interacting(keepout).each()}
+
+    # Candidates are taken in drawing order and each one blocks its neighbours,
+    # so the order of this loop sets which of two close vias is kept.
+    placed = _Buckets(3 * TOPVIA)
+    for via in candidates:
+        if _key(via) not in allowed or placed.touches(via.enlarged(TOPVIA, TOPVIA)):
+            continue
+        placed.add(via)
+        canvas.box("TopVia1", via.left, via.bottom, via.right, via.top)
 
     return canvas
 
 
-def _holds(region, box):
-    return (db.Region(box) - region).is_empty()
+# ------------------------------------------------------------------------------
+# Whole-region tests
+# ------------------------------------------------------------------------------
+
+def _key(box):
+    return box.left, box.bottom, box.right, box.top
+
+
+def _loose(boxes, grow=0):
+    region = db.Region()
+    region.merged_semantics = False
+    for box in boxes:
+        region.insert(box.enlarged(grow, grow))
+    return region
+
+
+def _inside(vias, enclosure, region):
+    """Vias whose box grown by the enclosure lies wholly in the region."""
+    # Region.inside walks every edge of a merged ground mesh for every via,
+    # which is quadratic in the site count. A via lies inside exactly when it
+    # overlaps no area of the complement, and the complement can be cut into
+    # small pieces that the box scanner pairs with near vias only.
+    grown = _loose(vias, enclosure)
+    frame = db.Region((region.bbox() + grown.bbox()).enlarged(1, 1))
+    outside = (frame - region).break_(PIECE_VERTICES, 0.0)
+    outside.merged_semantics = False
+    kept = grown.not_overlapping(outside)
+    return {_key(polygon.bbox().enlarged(-enclosure, -enclosure)) for polygon in kept.each()}
+
+
+class _Buckets:
+    """Boxes binned on a square grid, for touch tests against near boxes only."""
+
+    def __init__(self, size):
+        self.size = size
+        self.bins = {}
+
+    def _span(self, low, high):
+        return range(low // self.size, high // self.size + 1)
+
+    def add(self, box):
+        for i in self._span(box.left, box.right):
+            for j in self._span(box.bottom, box.top):
+                self.bins.setdefault((i, j), []).append(box)
+
+    def touches(self, box):
+        for i in self._span(box.left, box.right):
+            for j in self._span(box.bottom, box.top):
+                for other in self.bins.get((i, j), ()):
+                    if (other.left <= box.right and box.left <= other.right
+                            and other.bottom <= box.top and box.bottom <= other.top):
+                        return True
+        return False
