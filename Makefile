@@ -14,7 +14,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds the process kits)
 endif
 
-.PHONY: all views check-centroid check-coupling cap-mismatch test signoff clean
+.PHONY: all views check-centroid check-coupling cap-mismatch bench-tiler test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS)
@@ -61,6 +61,10 @@ SAMPLES ?= 40
 cap-mismatch: build/gds/cap_array.gds
 	signoff extract $(CONFIG) cap_array
 	$(PY) benches/cap_mismatch.py build/extracted/cap_array.spice --samples $(SAMPLES)
+
+# compile time of square grids, for reading only
+bench-tiler: $(VENV)/.installed
+	$(PY) benches/tiler.py --work build/bench-tiler
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

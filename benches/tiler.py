@@ -3,7 +3,8 @@
 # ==============================================================================
 # Each square grid repeats the core of cells/cap_array.toml (the grid without
 # its dummy ring) inside a dummy ring of its own. Times are wall-clock seconds
-# of one compile each, so the figures are for reading, not for gating.
+# of one compile each, so the figures are for reading, not for gating. The
+# per-site column is each grid's time per site over that of the first grid.
 
 import argparse
 import re
@@ -75,13 +76,21 @@ def compile_once(description_path, folder):
 
 
 def bench(sizes, folder):
+    paths = {}
+    for size in sizes:
+        paths[size] = folder / f"cap_array_{size}.toml"
+        paths[size].write_text(square_description(size))
+
+    # The first compile also reads the kit's layer tables, so it is not timed.
+    compile_once(paths[min(sizes)], folder)
+
     results = []
     for size in sizes:
-        path = folder / f"cap_array_{size}.toml"
-        path.write_text(square_description(size))
-        seconds = compile_once(path, folder)
+        seconds = compile_once(paths[size], folder)
         results.append((size, size * size, seconds))
-        print(f"{size:>4} {size * size:>7} {seconds:>9.2f} {size * size / seconds:>10.1f}", flush=True)
+        relative = (seconds / size ** 2) / (results[0][2] / results[0][1])
+        print(f"{size:>4} {size * size:>7} {seconds:>9.2f} {size * size / seconds:>10.1f} {relative:>9.2f}",
+              flush=True)
     return results
 
 
@@ -114,7 +123,7 @@ def main(argv=None):
         with tempfile.TemporaryDirectory() as scratch:
             folder = Path(args.work) if args.work else Path(scratch)
             folder.mkdir(parents=True, exist_ok=True)
-            print(f"{'side':>4} {'sites':>7} {'seconds':>9} {'sites/s':>10}")
+            print(f"{'side':>4} {'sites':>7} {'seconds':>9} {'sites/s':>10} {'per site':>9}")
             results = bench(args.sizes, folder)
     except (BenchError, DescriptionError, TilerError, OSError, ValueError) as error:
         print(f"bench-tiler: error: {error}", file=sys.stderr)

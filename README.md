@@ -43,6 +43,7 @@ The targets below are used while designing.
 | `make check-centroid` | centroid coincidence of the MIM groups of `cap_array`, on its GDS  |
 | `make check-coupling` | extracts `cap_array` and `cap_pair` and prints every summing-node coupling and the C1/C2 ratio per side |
 | `make cap-mismatch`   | Monte Carlo of the C1/C2 ratio of the extracted `cap_array` (`SAMPLES=40`) |
+| `make bench-tiler`    | compile time of square MIM grids of 6, 10, 16 and 24 sites a side  |
 | `make signoff`        | `signoff run signoff/mdac.toml` alone                              |
 
 ## 4. Layout
