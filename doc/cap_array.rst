@@ -172,3 +172,76 @@ rules but spacings chosen for the array.
    * - Vmim space
      - 0.84 um
      - as in the kit's cmim cells
+
+6. Compile Time
+===============
+
+The tiler draws a fixed set of shapes for every site, and the shield-tie vias
+are tested against the grounded TopMetal1 and Metal5 and the MIM keep-out as
+whole regions, so compile time grows in proportion to the site count. A
+candidate via lies inside a ground when it overlaps no part of the ground's
+complement, which is cut into pieces of at most 8 vertices so that each via
+meets only the pieces near it. Vias are still accepted in drawing order, each
+blocking the others within one via width, with a binned touch test in place
+of a region query per via.
+
+``make bench-tiler`` compiles square grids that repeat the core of
+``cap_array`` (its grid without the dummy ring) inside a dummy ring, after
+one untimed compile that reads the kit's layer tables. The times below are
+from one run of ``make bench-tiler`` on commit 9ec6241, on one core
+(``taskset -c 3``), and the pre-change column from the same script on the
+tiler of commit 845875b, on one core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 16 16 22 22
+
+   * - Side
+     - Sites
+     - Seconds
+     - Sites per second
+     - Time per site over 6 by 6
+     - Seconds at 845875b
+   * - 6
+     - 36
+     - 0.16
+     - 231.0
+     - 1.00
+     - 4.05
+   * - 10
+     - 100
+     - 0.33
+     - 306.9
+     - 0.75
+     - 18.24
+   * - 16
+     - 256
+     - 1.26
+     - 203.5
+     - 1.14
+     - 98.82
+   * - 24
+     - 576
+     - 2.24
+     - 256.8
+     - 0.90
+     - 503.43
+
+The time per site of the 24 by 24 grid over that of the 6 by 6 grid was 0.90
+in this run and 0.87 in a second run on the same commit. At 845875b it was
+3.43 for the 16 by 16 grid, and the 24 by 24 grid took 503 s in the first
+version of the bench, which had no untimed compile. Under cProfile, on the same
+commit, 55 % of a 24 by 24 compile is spent drawing shapes (``Canvas.box``)
+and 8 % in the two whole-region via tests, so no step is left that grows
+faster than the site count.
+
+The geometry is that of commit 845875b. ``tests/test_tiler.py`` builds
+``cap_array``, ``cap_pair`` and the 10 by 10 case
+``tests/cases/tiler/cap_array_10.toml`` and compares each layer's shape count
+and the hash of its merged polygons and labels with
+``tests/cases/tiler/references.json``, which
+``tests/make_tiler_references.py`` wrote from the tiler of 845875b. Equal
+hashes of merged polygons mean an empty XOR. On commit 9ec6241,
+``python3 -m alrune.compiler.fingerprint xor`` gave an empty XOR on all
+12 layers between the layouts of both tilers for ``cap_array``, ``cap_pair``
+and the 6, 10, 16 and 24 grids of the bench.

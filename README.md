@@ -50,14 +50,14 @@ The targets below are used while designing.
 
 The folders are arranged by what they produce.
 
-| Folder            | Contents                                                |
-|-------------------|---------------------------------------------------------|
-| `alrune/pdk`      | layer numbers read from the kit, rule table             |
-| `alrune/devices`  | cap_cmim unit and shape helpers                         |
-| `alrune/compiler` | description reader, tiler, netlister, build command     |
-| `alrune/checks`   | centroid coincidence and summing-node coupling          |
-| `cells`           | placement descriptions and committed netlist views      |
-| `signoff`         | sign-off configuration, locked limits, open items       |
-| `benches`         | ngspice decks and their runners                         |
-| `tests`           | pytest, with `cases/`, `fixtures/` and `faults/`        |
-| `doc`             | design review table, cell datasheets                    |
+| Folder            | Contents                                                                 |
+|-------------------|--------------------------------------------------------------------------|
+| `alrune/pdk`      | layer numbers read from the kit, rule table                              |
+| `alrune/devices`  | cap_cmim unit and shape helpers                                          |
+| `alrune/compiler` | description reader, tiler, netlister, build command, layout fingerprints |
+| `alrune/checks`   | centroid coincidence and summing-node coupling                           |
+| `cells`           | placement descriptions and committed netlist views                       |
+| `signoff`         | sign-off configuration, locked limits, open items                        |
+| `benches`         | ngspice decks and their runners, the tiler benchmark                     |
+| `tests`           | pytest, with `cases/`, `fixtures/` and `faults/`                         |
+| `doc`             | design review table, cell datasheets                                     |
