@@ -60,32 +60,27 @@ def test_split_box_keeps_the_hash_but_not_the_count(tmp_path):
 # Changed geometry, in both orders
 # ------------------------------------------------------------------------------
 
-@pytest.mark.parametrize("order", [0, 1])
-def test_box_moved_by_one_grid_step(tmp_path, order):
-    moved = BOXES[:2] + [(3005, 3000, 3425, 3420)]
-    paths = [write(tmp_path / "a.gds", BOXES), write(tmp_path / "b.gds", moved)]
-    first, second = paths[order], paths[1 - order]
-    assert differences(fingerprint(first), fingerprint(second)) == [
-        "layer 126/0: merged polygons or labels differ from the reference"]
-    assert xor(first, second)[0] == ["layer 126/0: XOR has 2 polygons"]
+MOVED = "merged polygons or labels differ from the reference"
+CHANGES = {
+    "box moved one grid step": (dict(boxes=BOXES[:2] + [(3005, 3000, 3425, 3420)]),
+                                [f"layer 126/0: {MOVED}"] * 2, "layer 126/0: XOR has 2 polygons"),
+    "label moved":             (dict(labels=(("XP", 105, 100),)),
+                                [f"layer 126/2: {MOVED}"] * 2, "layer 126/2: labels differ"),
+    "label layer missing":     (dict(labels=()),
+                                ["layer 126/2: not in the reference", "layer 126/2: missing from the layout"],
+                                "layer 126/2: labels differ"),
+}
 
 
 @pytest.mark.parametrize("order", [0, 1])
-def test_label_moved(tmp_path, order):
-    paths = [write(tmp_path / "a.gds", BOXES), write(tmp_path / "b.gds", BOXES, labels=(("XP", 105, 100),))]
+@pytest.mark.parametrize("change", sorted(CHANGES))
+def test_change_found_in_both_orders(tmp_path, change, order):
+    changed, messages, xor_message = CHANGES[change]
+    drawn = dict(boxes=BOXES) | changed
+    paths = [write(tmp_path / "a.gds", BOXES), write(tmp_path / "b.gds", **drawn)]
     first, second = paths[order], paths[1 - order]
-    assert differences(fingerprint(first), fingerprint(second)) == [
-        "layer 126/2: merged polygons or labels differ from the reference"]
-    assert xor(first, second)[0] == ["layer 126/2: labels differ"]
-
-
-@pytest.mark.parametrize("order", [0, 1])
-def test_layer_only_on_one_side(tmp_path, order):
-    paths = [write(tmp_path / "a.gds", BOXES), write(tmp_path / "b.gds", BOXES, labels=())]
-    first, second = paths[order], paths[1 - order]
-    expected = ["layer 126/2: not in the reference"] if order == 0 else ["layer 126/2: missing from the layout"]
-    assert differences(fingerprint(first), fingerprint(second)) == expected
-    assert xor(first, second)[0] == ["layer 126/2: labels differ"]
+    assert differences(fingerprint(first), fingerprint(second)) == [messages[order]]
+    assert xor(first, second)[0] == [xor_message]
 
 
 # ------------------------------------------------------------------------------
@@ -93,14 +88,14 @@ def test_layer_only_on_one_side(tmp_path, order):
 # ------------------------------------------------------------------------------
 
 def test_missing_layout(tmp_path):
-    with pytest.raises(FingerprintError, match="no such layout"):
+    with pytest.raises(FingerprintError, match="GDS file not found"):
         fingerprint(tmp_path / "none.gds")
 
 
 def test_garbled_layout(tmp_path):
     path = tmp_path / "garbled.gds"
     path.write_bytes(b"\x00\x06\x00\x02garbled")
-    with pytest.raises(FingerprintError, match="unreadable layout"):
+    with pytest.raises(FingerprintError, match="unreadable GDS"):
         fingerprint(path)
 
 
@@ -112,7 +107,7 @@ def test_two_top_cells_need_a_name(tmp_path):
 
 
 def test_unknown_cell(tmp_path):
-    with pytest.raises(FingerprintError, match="no cell 'nothing'"):
+    with pytest.raises(FingerprintError, match="top cell nothing not found"):
         fingerprint(write(tmp_path / "a.gds", BOXES), "nothing")
 
 

@@ -11,6 +11,7 @@ import klayout.db as kdb
 
 from alrune.checks import command_line
 from alrune.compiler import description as spec
+from alrune.devices.geometry import LayoutReadError, read_layout
 from alrune.pdk import KitError, layer
 
 LIMIT = 1.0
@@ -128,18 +129,10 @@ def _expected_groups(description):
 
 
 def _read_layout(gds_path, top_name):
-    path = Path(gds_path)
-    if not path.is_file():
-        raise CheckError(f"GDS file not found: {path}")
-    layout = kdb.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise CheckError(f"unreadable GDS {path}: {error}") from error
-    top = layout.cell(top_name) if layout.has_cell(top_name) else None
-    if top is None:
-        raise CheckError(f"top cell {top_name} not found in {path}")
-    return layout, top
+        return read_layout(gds_path, top_name)
+    except LayoutReadError as error:
+        raise CheckError(str(error)) from None
 
 
 # ------------------------------------------------------------------------------

@@ -9,9 +9,10 @@ import argparse
 import hashlib
 import json
 import sys
-from pathlib import Path
 
 import klayout.db as db
+
+from alrune.devices.geometry import LayoutReadError, read_layout
 
 
 class FingerprintError(Exception):
@@ -23,24 +24,10 @@ class FingerprintError(Exception):
 # ------------------------------------------------------------------------------
 
 def read(gds, cell=None):
-    path = Path(gds)
-    if not path.is_file():
-        raise FingerprintError(f"{path}: no such layout")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise FingerprintError(f"{path}: unreadable layout: {error}") from None
-    if cell is None:
-        tops = list(layout.top_cells())
-        if len(tops) != 1:
-            raise FingerprintError(f"{path}: {len(tops)} top cells, name the one to read")
-        top = tops[0]
-    else:
-        top = layout.cell(cell)
-        if top is None:
-            raise FingerprintError(f"{path}: no cell '{cell}'")
-    return layout, top
+        return read_layout(gds, cell)
+    except LayoutReadError as error:
+        raise FingerprintError(str(error)) from None
 
 
 def _layers(layout):

@@ -2,6 +2,8 @@
 # devices/geometry.py  Shape helpers on the database-unit grid
 # ==============================================================================
 
+from pathlib import Path
+
 import klayout.db as db
 
 from alrune.pdk import layer, rule
@@ -15,6 +17,30 @@ def nm(value_um):
     if units % grid:
         raise ValueError(f"{value_um} um is off the {rule('Grid')} um drawing grid")
     return units
+
+
+class LayoutReadError(ValueError):
+    pass
+
+
+def read_layout(gds_path, cell=None):
+    """The layout of a GDS file and its named cell, or its one top cell."""
+    path = Path(gds_path)
+    if not path.is_file():
+        raise LayoutReadError(f"GDS file not found: {path}")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except RuntimeError as error:
+        raise LayoutReadError(f"unreadable GDS {path}: {error}") from None
+    if cell is None:
+        tops = list(layout.top_cells())
+        if len(tops) != 1:
+            raise LayoutReadError(f"{path}: {len(tops)} top cells, name the one to read")
+        return layout, tops[0]
+    if not layout.has_cell(cell):
+        raise LayoutReadError(f"top cell {cell} not found in {path}")
+    return layout, layout.cell(cell)
 
 
 class Canvas:
