@@ -22,7 +22,7 @@ TEMPLATE = ROOT / "cells" / "cap_array.toml"
 SIZES    = (6, 10, 16, 24)
 ROWS     = re.compile(r'^rows\s*=\s*"""\n.*?"""', re.MULTILINE | re.DOTALL)
 NAME     = re.compile(r'^(\[cell\]\n(?:(?!\[)[^\n]*\n)*?name\s*=\s*)"[^"]*"', re.MULTILINE)
-BANNER   = re.compile(r"\A(# =+\n)# [^\n]*\n(# =+\n)")
+BANNER   = re.compile(r"\A(# =+\n)# [^\n]*\n# =+\n")
 
 
 class BenchError(Exception):

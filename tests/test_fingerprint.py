@@ -124,4 +124,9 @@ def test_command_line_verdicts(tmp_path):
     assert differ.returncode == 1 and differ.stdout.splitlines()[-1] == "xor: FAIL 1 differences"
 
     missing = cli("xor", str(tmp_path / "a.gds"), str(tmp_path / "none.gds"))
-    assert missing.returncode == 1 and missing.stdout.startswith("xor: FAIL")
+    assert missing.returncode == 1 and missing.stdout.startswith("xor: FAIL GDS file not found")
+
+    shown = cli("show", str(tmp_path / "a.gds"))
+    assert shown.returncode == 0 and '"shapes": 3' in shown.stdout
+    missing = cli("show", str(tmp_path / "none.gds"))
+    assert missing.returncode == 1 and missing.stdout.startswith("show: FAIL GDS file not found")

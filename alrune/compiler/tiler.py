@@ -303,10 +303,10 @@ def _loose(boxes, grow=0):
 
 def _inside(vias, enclosure, region):
     """Vias whose box grown by the enclosure lies wholly in the region."""
-    # Region.inside walks every edge of a merged ground mesh for every via,
-    # which is quadratic in the site count. A via lies inside exactly when it
-    # overlaps no area of the complement, and the complement can be cut into
-    # small pieces that the box scanner pairs with near vias only.
+    # Region.inside against the merged ground mesh, one polygon as large as
+    # the array, grew with the square of the site count. A via lies inside
+    # exactly when it overlaps no area of the complement, and the complement
+    # can be cut into small pieces that are paired with near vias only.
     grown = _loose(vias, enclosure)
     frame = db.Region((region.bbox() + grown.bbox()).enlarged(1, 1))
     outside = (frame - region).break_(PIECE_VERTICES, 0.0)
