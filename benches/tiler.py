@@ -4,7 +4,7 @@
 # Each square grid repeats the core of cells/cap_array.toml (the grid without
 # its dummy ring) inside a dummy ring of its own. Times are wall-clock seconds
 # of one compile each, so the figures are for reading, not for gating. The
-# per-site column is each grid's time per site over that of the first grid.
+# per-site column is each grid's time per site over that of the smallest grid.
 
 import argparse
 import re
@@ -76,13 +76,14 @@ def compile_once(description_path, folder):
 
 
 def bench(sizes, folder):
+    sizes = sorted(set(sizes))
     paths = {}
     for size in sizes:
         paths[size] = folder / f"cap_array_{size}.toml"
         paths[size].write_text(square_description(size))
 
     # The first compile also reads the kit's layer tables, so it is not timed.
-    compile_once(paths[min(sizes)], folder)
+    compile_once(paths[sizes[0]], folder)
 
     results = []
     for size in sizes:

@@ -146,3 +146,10 @@ def test_per_site_ratio_takes_largest_over_smallest(results):
 def test_bench_command_rejects_a_bad_size(capsys):
     assert bench.main(["--sizes", "2"]) == 2
     assert "no core" in capsys.readouterr().err
+
+
+def test_bench_rows_start_at_the_smallest_grid(capsys, tmp_path):
+    assert bench.main(["--sizes", "8", "6", "8", "--work", str(tmp_path)]) == 0
+    rows = [line.split() for line in capsys.readouterr().out.splitlines()[1:-1]]
+    assert [row[0] for row in rows] == ["6", "8"]
+    assert rows[0][4] == "1.00"
