@@ -9,12 +9,14 @@ SOURCES := $(shell find alrune -name '*.py')
 CELLS   := $(basename $(notdir $(wildcard cells/*.toml)))
 LAYOUTS := $(CELLS:%=build/gds/%.gds)
 CONFIG  := signoff/mdac.toml
+MATCHED := cap_array hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos
+RINGED  := hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds the process kits)
 endif
 
-.PHONY: all views check-centroid check-coupling cap-mismatch bench-tiler test signoff clean
+.PHONY: all views check-centroid check-rings check-coupling cap-mismatch bench-tiler test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS)
@@ -44,8 +46,15 @@ views: $(LAYOUTS)
 # Layout checks
 # ------------------------------------------------------------------------------
 
-check-centroid: build/gds/cap_array.gds
-	$(PY) -m alrune.checks.centroid cells/cap_array.toml build/gds/cap_array.gds
+# every cell is checked before the target fails
+check-centroid: $(MATCHED:%=build/gds/%.gds)
+	@status=0; for cell in $(MATCHED); do \
+	    echo "$$cell"; \
+	    $(PY) -m alrune.checks.centroid cells/$$cell.toml build/gds/$$cell.gds || status=1; \
+	done; exit $$status
+
+check-rings: $(RINGED:%=build/gds/%.gds)
+	$(PY) -m alrune.checks.rings $(foreach cell,$(RINGED),cells/$(cell).toml build/gds/$(cell).gds)
 
 check-coupling: build/gds/cap_array.gds build/gds/cap_pair.gds
 	signoff extract $(CONFIG) cap_array cap_pair

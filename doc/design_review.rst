@@ -18,14 +18,15 @@ that plan are listed in the Design Review of the Stage-1 MDAC Plan under the
 keys R1 to R10. This document keeps them in the project's review table, each
 with its failing case, its severity, the fix now in the plan and the test or
 run that covers it. A second table holds four testbench cases (S1 to S4) from
-a second review.
+a second review, and a third table the faults D1 and D2 of a third review.
 
 2. Findings of the Plan Review
 ==============================
 
 Of the stage, only the C1/C2 MIM array (cell ``cap_array``), its reference
-cell ``cap_pair``, the centroid check and the summing-node coupling
-measurement are built, so most rows are still open. The findings R1 to R10
+cell ``cap_pair``, the HV MOS pairs and mirrors with their guard rings, the
+centroid and ring checks and the summing-node coupling measurement are built,
+so most rows are still open. The findings R1 to R10
 and their coverage today are listed in the table below.
 
 .. list-table::
@@ -123,12 +124,17 @@ and their coverage today are listed in the table below.
        nBuLay under the hole. The expected rings and groups, with their
        counts, come from the placement description (Alrune Architecture,
        section 9).
-     - Partly covered. The centroid check (``make check-centroid``,
-       alrune/checks/centroid.py) takes its expected groups and counts from
-       the description and fails on zero units or a wrong layer
-       (tests/test_centroid.py). The ring check is not written yet and is
-       open, issue to come. Its test cases will be a cut diffusion under
-       intact metal, a cut NWell bridged by metal and a wrong layer number.
+     - Covered by ``make check-rings`` (alrune/checks/rings.py) and
+       tests/test_rings.py. Each ring layer is tested on its own, the
+       expected rings and guarded gate counts come from the description, and
+       the test cases of a cut diffusion under intact Metal1, a cut NWell
+       bridged by Metal1 and a wrong layer number all fail, as do a missing
+       or garbled GDS. The centroid check (``make check-centroid``) takes its
+       groups from the description for MIM units and, by drain net, for MOS
+       gates, and fails on zero units or a wrong layer (tests/test_centroid.py).
+       The planted fault ``ring_segment_removed`` leaves the east side out of
+       the p+ substrate ring of ``hv_pair_nmos`` and is caught by the ring
+       check in the fault run of ``signoff run``.
    * - R8
      - In a static PHI2 deck the summing nodes and the CMFB node have no DC
        path, and one probe on one output mixes the differential and
@@ -163,7 +169,10 @@ and their coverage today are listed in the table below.
        own, and each comparator replica has a scaled one (Alrune
        Architecture, section 7.5).
      - Open, issue to come. LVS of the stage and the sampling testbench will
-       cover it.
+       cover it. The MOS rows that the switches will be drawn from exist, and
+       LVS of ``signoff run`` matches their devices by total W and L in the
+       cells ``hv_pair_nmos``, ``hv_pair_pmos``, ``hv_mirror_nmos`` and
+       ``hv_mirror_pmos``.
 
 3. Testbench Cases of the Second Review
 =======================================
@@ -228,7 +237,59 @@ below.
        reach both ends of each region, and all three slopes are printed.
      - Not built yet (residue testbench).
 
-4. Closing a Row
+4. Faults of the Third Review
+=============================
+
+A third review of the block description, the resized OTA and the testbench
+rules showed two faults (D1 and D2). They are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - D1
+     - Ring taps are wires, so a ring whose Metal1 tie to VDDA is left out
+       belongs to no device terminal, drops out of both netlists and passes
+       LVS, and a ring check that asks only for closed layers passes it too.
+       A floating Metal5 strip between a 100 um summing wire and a Metal4
+       bottom-plate wire couples them in series by about 7 fF (+0.35 % gain
+       on that side) while the direct coupling reads near zero.
+     - Medium
+     - The ring check traces each ring's Metal1 to the pin of its supply with
+       klayout.db connectivity, every shield and grounded strip is traced to
+       VSSA, and floating metal fails the coupling check (Alrune
+       Architecture, sections 6, 9 and 10).
+     - Ring part covered by ``make check-rings`` and tests/test_rings.py:
+       a ring whose tie is cut and a ring tied to the wrong supply both fail.
+       The planted fault ``ring_tie_cut`` leaves out the tie of the n-well
+       ring to VDDA and is caught by the ring check in the fault run of
+       ``signoff run``. The shield part is open: no check yet traces the
+       shields and grounded Metal5 of ``cap_array`` to VSSA, and the coupling
+       check does not fail on floating metal.
+   * - D2
+     - MIM.c makes every unit's top-plate lead cross its own bottom plate,
+       about 0.18 fF a unit and 0.72 fF a capacitor, so a flat 0.1 fF limit on
+       every summing-node coupling cannot be met by a correct array. The
+       summing route to the OTA, its via stacks and the summing-to-VOUT
+       coupling (extra C2 in PHI2) are never measured.
+     - Medium
+     - The ratio per side (C1 with every summing-to-C1 parasitic against C2
+       with every summing-to-C2 and summing-to-VOUT parasitic) is held within
+       0.01 % of the drawn ratio on the array and on the extracted MDAC, and
+       the 0.1 fF limit applies to every other summing-node coupling (Alrune
+       Architecture, section 6).
+     - Open. The array part is covered by ``make check-coupling``, which
+       subtracts each unit's own lead share and prints the ratio per side
+       (1.000000 and 1.000002, doc/cap_array.rst). The measurement on the
+       whole MDAC waits for the stage layout and stands in the open items as
+       ``alrune:check:mdac_coupling``.
+
+5. Closing a Row
 ================
 
 A row moves from open to covered only when the test or run named in it exists

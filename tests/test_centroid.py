@@ -1,21 +1,18 @@
 # ==============================================================================
-# test_centroid.py  Centroid coincidence check on drawn MIM arrays
+# test_centroid.py  Centroid check on drawn MIM arrays and MOS rows
 # ==============================================================================
 
-import os
-import random
 import re
-import subprocess
-import sys
-from pathlib import Path
 
 import klayout.db as kdb
 import pytest
 
 from alrune.checks.centroid import measure
-from alrune.pdk import layer, rule
+from alrune.compiler.description import load
+from alrune.compiler.mos import build_mos_cell
+from alrune.pdk import layer, layers, rule
+from check_helpers import BAD_GDS, CONTACT, DBU, ROOT, VIA, bad_gds, last_line, run_module
 
-ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "centroid"
 
 ABBA = ["ABBA", "BAAB", "BAAB", "ABBA"]
@@ -29,7 +26,6 @@ ABBA = ["ABBA", "BAAB", "BAAB", "ABBA"]
 # net is None gets no Via4 and stays unlabelled. All top plates are joined to
 # XP by TopMetal1.
 
-DBU       = 0.001
 SIDE      = 10000
 ENCLOSURE = round(rule("MIM.c") / DBU)
 PITCH     = 14000
@@ -134,14 +130,19 @@ def draw(path, rows, nets, name, moves=None, mim=None, label=("Metal5", "pin"),
 
 
 def run(description, gds):
-    env = dict(os.environ, PYTHONPATH=str(ROOT) + os.pathsep + os.environ.get("PYTHONPATH", ""))
-    done = subprocess.run([sys.executable, "-m", "alrune.checks.centroid", str(description), str(gds)],
-                          cwd=ROOT, env=env, capture_output=True, text=True, timeout=120)
-    return done.returncode, done.stdout
+    return run_module("alrune.checks.centroid", description, gds)
 
 
-def last_line(output):
-    return output.strip().splitlines()[-1]
+def assert_worst_pair(case, gds, pair):
+    """The pair is 7 dbu apart in the result and in the failing command-line report."""
+    result = measure(CASES / case, gds)
+    assert result.worst_pair == pair
+    assert result.distance == pytest.approx(7.0, abs=1e-9)
+
+    code, output = run(CASES / case, gds)
+    assert code == 1
+    assert f"worst pair {pair[0]} {pair[1]}  7.00 dbu" in output
+    assert last_line(output).startswith("centroid: FAIL")
 
 
 # ------------------------------------------------------------------------------
@@ -154,7 +155,7 @@ def test_abba_passes(tmp_path):
     assert result.passed, result.problems
     assert {net: group.found for net, group in result.groups.items()} == {"C1P": 8, "C2P": 8}
     assert result.distance == 0.0
-    assert {unit.top for unit in result.units} == {"XP"}
+    assert {unit.other for unit in result.units} == {"XP"}
 
     code, output = run(CASES / "abba.toml", gds)
     assert code == 0, output
@@ -218,14 +219,7 @@ def test_worst_pair_ignores_order(tmp_path, case, rows, nets):
         for c, letter in enumerate(row):
             moves[(r, c)] = {"A": (0, 0), "B": (3, 0), "C": (7, 0)}[letter]
     gds = draw(tmp_path / "three.gds", rows, nets, "three", moves=moves)
-    result = measure(CASES / case, gds)
-    assert result.worst_pair == ("CA", "CC")
-    assert result.distance == pytest.approx(7.0, abs=1e-9)
-
-    code, output = run(CASES / case, gds)
-    assert code == 1
-    assert "worst pair CA CC  7.00 dbu" in output
-    assert last_line(output).startswith("centroid: FAIL")
+    assert_worst_pair(case, gds, ("CA", "CC"))
 
 
 def test_hand_calculation(tmp_path):
@@ -289,18 +283,12 @@ def test_zero_units_fails(tmp_path):
     assert last_line(output).startswith("centroid: FAIL no MIM units found")
 
 
-def test_missing_gds_fails(tmp_path):
-    code, output = run(CASES / "abba.toml", tmp_path / "absent.gds")
+@pytest.mark.parametrize("case, seed", [("abba.toml", 7), ("mos_pair.toml", 11)])
+@pytest.mark.parametrize("kind", BAD_GDS)
+def test_bad_gds_fails(tmp_path, case, seed, kind):
+    code, output = run(CASES / case, bad_gds(tmp_path, kind, seed))
     assert code == 1
-    assert last_line(output).startswith("centroid: FAIL GDS file not found")
-
-
-def test_garbled_gds_fails(tmp_path):
-    gds = tmp_path / "garbled.gds"
-    gds.write_bytes(random.Random(7).randbytes(4096))
-    code, output = run(CASES / "abba.toml", gds)
-    assert code == 1
-    assert last_line(output).startswith("centroid: FAIL unreadable GDS")
+    assert last_line(output).startswith(f"centroid: FAIL {BAD_GDS[kind]}")
 
 
 def test_missing_top_cell_fails(tmp_path):
@@ -328,3 +316,293 @@ def test_label_on_separate_nets_fails(tmp_path):
     code, output = run(CASES / "abba.toml", gds)
     assert code == 1
     assert last_line(output).startswith("centroid: FAIL label on separate nets: C1P")
+
+
+# ------------------------------------------------------------------------------
+# MOS row drawing
+# ------------------------------------------------------------------------------
+# Every finger is a GatPoly stripe across a 2 um Activ row. Diffusion between
+# two fingers is shared when both put the same net there and split in two
+# otherwise. Each diffusion strip has a contact and a Metal1 column down to
+# the Metal2 rail of its net below the row, and each gate head a contact and a
+# column up to the rail of its gate net above. The rails of one net meet on a
+# Metal3 spine left of the rows, where the net is labelled.
+
+GATE_LENGTH  = 500
+FINGER_PITCH = 2000
+ACTIV_WIDTH  = 2000
+SPLIT        = 600
+ROW_PITCH    = 12000
+COLUMN       = 300
+RAIL         = 400
+RAIL_PITCH   = 800
+SPINE_PITCH  = 1000
+
+
+def mos_case(case):
+    description = load(CASES / case)
+    grid = description.grids[0]
+    nets = {}
+    for letter, device in grid.legend.items():
+        device = description.devices[device]
+        nets[letter] = (device.d, device.g, device.s)
+    return ["".join(row) for row in grid.rows], nets, description.name
+
+
+def finger_sides(row, nets):
+    """Left and right diffusion nets of every finger, sharing wherever it can."""
+    sides = []
+    for c, letter in enumerate(row):
+        if letter == ".":
+            sides.append(None)
+            continue
+        drain, _, source = nets[letter]
+        before = sides[-1][1] if sides and sides[-1] else None
+        after = set(nets[row[c + 1]][::2]) if c + 1 < len(row) and row[c + 1] != "." else set()
+        if before in (drain, source):
+            left = before
+        else:
+            left = drain if source in after else source
+        sides.append((left, source if left == drain else drain))
+    return sides
+
+
+def draw_mos(path, rows, nets, name, moves=None, strips=None, gate_layer=None,
+             label=("Metal3", "pin"), unlabelled=()):
+    """Draw rows of letters ('.' leaves a site empty) with nets {letter: (d, g, s)}.
+
+    moves shifts the finger at (row, column) right by some dbu, and strips
+    sets the net of the diffusion right of that finger (None leaves it out).
+    """
+    moves, strips = moves or {}, strips or {}
+    layout = kdb.Layout()
+    layout.dbu = DBU
+    names = ("Activ", "GatPoly", "Cont", "Metal1", "Via1", "Metal2", "Via2", "Metal3")
+    index = {item: layout.layer(*layer(item)) for item in names}
+    poly = layout.layer(*gate_layer) if gate_layer else index["GatPoly"]
+    text = layout.layer(*layer(*label))
+    top = layout.create_cell(name)
+
+    diffusion = list(dict.fromkeys(net for d, _, s in nets.values() for net in (d, s)))
+    diffusion += [net for net in strips.values() if net and net not in diffusion]
+    gates = list(dict.fromkeys(g for _, g, _ in nets.values()))
+    spines = list(dict.fromkeys(diffusion + gates))
+    right = max(len(row) for row in rows) * FINGER_PITCH + 1000
+    rails = {}
+
+    def rail(net, y):
+        x = -1500 - spines.index(net) * SPINE_PITCH
+        box(top.shapes(index["Metal2"]), x - RAIL // 2, y - RAIL // 2, right, y + RAIL // 2)
+        square(top.shapes(index["Via2"]), x, y, VIA)
+        rails.setdefault(net, []).append(y)
+
+    def column(x, low, high, contact):
+        square(top.shapes(index["Cont"]), x, contact, CONTACT)
+        box(top.shapes(index["Metal1"]), x - COLUMN // 2, low, x + COLUMN // 2, high)
+
+    for r, row in enumerate(rows):
+        y0 = (len(rows) - 1 - r) * ROW_PITCH
+        below = {net: y0 - 1000 - k * RAIL_PITCH for k, net in enumerate(diffusion)}
+        above = {net: y0 + ACTIV_WIDTH + 1200 + k * RAIL_PITCH for k, net in enumerate(gates)}
+        for net, y in list(below.items()) + list(above.items()):
+            rail(net, y)
+
+        # Diffusion strips
+        sides = finger_sides(row, nets)
+        pieces = []
+        for c, pair in enumerate(sides):
+            if pair is None:
+                continue
+            x = c * FINGER_PITCH
+            box(top.shapes(index["Activ"]), x, y0, x + GATE_LENGTH, y0 + ACTIV_WIDTH)
+            before = sides[c - 1] if c else None
+            if not before or before[1] != pair[0]:
+                pieces.append((x - SPLIT, x, pair[0]))
+            after = sides[c + 1] if c + 1 < len(sides) else None
+            end = x + FINGER_PITCH if after and after[0] == pair[1] else x + GATE_LENGTH + SPLIT
+            pieces.append((x + GATE_LENGTH, end, strips.get((r, c), pair[1])))
+        for left, end, net in pieces:
+            if net is None:
+                continue
+            box(top.shapes(index["Activ"]), left, y0, end, y0 + ACTIV_WIDTH)
+            x = (left + end) // 2
+            column(x, below[net] - RAIL // 2, y0 + ACTIV_WIDTH - 100, y0 + ACTIV_WIDTH // 2)
+            square(top.shapes(index["Via1"]), x, below[net], VIA)
+
+        # Gates
+        for c, letter in enumerate(row):
+            if letter == ".":
+                continue
+            gate_net = nets[letter][1]
+            x = c * FINGER_PITCH + moves.get((r, c), 0)
+            box(top.shapes(poly), x, y0 - 300, x + GATE_LENGTH, y0 + ACTIV_WIDTH + 800)
+            x += GATE_LENGTH // 2
+            column(x, y0 + ACTIV_WIDTH + 400, above[gate_net] + RAIL // 2, y0 + ACTIV_WIDTH + 550)
+            square(top.shapes(index["Via1"]), x, above[gate_net], VIA)
+
+    # Spines and labels
+    for net, ys in rails.items():
+        x = -1500 - spines.index(net) * SPINE_PITCH
+        box(top.shapes(index["Metal3"]), x - RAIL // 2, min(ys) - RAIL // 2, x + RAIL // 2, max(ys) + RAIL // 2)
+        if net not in unlabelled:
+            top.shapes(text).insert(kdb.Text(net, kdb.Trans(x, min(ys))))
+
+    layout.write(str(path))
+    return path
+
+
+def draw_case(path, case, rows=None, **options):
+    case_rows, nets, name = mos_case(case)
+    return draw_mos(path, rows or case_rows, nets, name, **options)
+
+
+# ------------------------------------------------------------------------------
+# Passing rows
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, counts", [
+    ("mos_pair.toml",   {"D1": 4, "D2": 4, "VSSA": 4}),
+    ("mos_mirror.toml", {"G": 4, "D2": 4, "D3": 4, "VDDA": 2}),
+])
+def test_mos_rows_pass(tmp_path, case, counts):
+    gds = draw_case(tmp_path / "row.gds", case)
+    result = measure(CASES / case, gds)
+    assert result.passed, result.problems
+    assert {net: group.found for net, group in result.groups.items()} == counts
+    assert result.distance == 0.0
+
+    code, output = run(CASES / case, gds)
+    assert code == 0, output
+    assert last_line(output).startswith(f"centroid: PASS {len(counts)} groups, {sum(counts.values())} gates")
+
+
+def test_mos_sources_found(tmp_path):
+    gds = draw_case(tmp_path / "mirror.gds", "mos_mirror.toml")
+    result = measure(CASES / "mos_mirror.toml", gds)
+    assert {(unit.net, unit.other) for unit in result.units} == \
+           {("G", "VDDA"), ("D2", "VDDA"), ("D3", "VDDA"), ("VDDA", "VDDA")}
+
+
+@pytest.mark.parametrize("label", [("Metal2", "pin"), ("Metal3", "text")])
+def test_mos_labels_on_other_layers(tmp_path, label):
+    gds = draw_case(tmp_path / "pair.gds", "mos_pair.toml", label=label)
+    result = measure(CASES / "mos_pair.toml", gds)
+    assert result.passed, result.problems
+
+
+# ------------------------------------------------------------------------------
+# MOS centroid errors
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("case, rows", [
+    ("mos_pair.toml", ["DBABAD", "DBAABD"]),
+    ("mos_two.toml",  ["ABB.A"]),
+])
+def test_mos_moved_finger_fails(tmp_path, case, rows):
+    # A swap of neighbours moves A and B half a finger pitch apart in the
+    # pair, and a lone A one pitch out moves its group by half a pitch
+    gds = draw_case(tmp_path / "row.gds", case, rows=rows)
+    result = measure(CASES / case, gds)
+    assert result.worst_pair == ("D1", "D2")
+    assert result.distance == pytest.approx(FINGER_PITCH / 2, abs=1e-9)
+
+    code, output = run(CASES / case, gds)
+    assert code == 1
+    assert last_line(output) == "centroid: FAIL centroids of D1 and D2 are 1000.00 dbu apart, limit 1 dbu"
+
+
+@pytest.mark.parametrize("case", ["mos_three.toml", "mos_three_swapped.toml"])
+def test_mos_worst_pair_ignores_order(tmp_path, case):
+    # DB sits 3 dbu and DC 7 dbu right of DA, so the worst pair is DA and DC
+    rows, nets, name = mos_case(case)
+    shift = {"A": 0, "B": 3, "C": 7}
+    moves = {(0, c): shift[letter] for c, letter in enumerate(rows[0])}
+    gds = draw_mos(tmp_path / "three.gds", rows, nets, name, moves=moves)
+    assert_worst_pair(case, gds, ("DA", "DC"))
+
+
+@pytest.mark.parametrize("shift, passed", [(2, True), (3, False)])
+def test_mos_limit(tmp_path, shift, passed):
+    # One gate of a two-gate group moved by 2 dbu puts its group 1 dbu off
+    gds = draw_case(tmp_path / "two.gds", "mos_two.toml", moves={(0, 0): shift})
+    result = measure(CASES / "mos_two.toml", gds)
+    assert result.distance == pytest.approx(shift / 2, abs=1e-9)
+    assert result.passed == passed, result.problems
+
+
+# ------------------------------------------------------------------------------
+# MOS group and input errors
+# ------------------------------------------------------------------------------
+
+def test_mos_wrong_count_fails(tmp_path):
+    gds = draw_case(tmp_path / "pair.gds", "mos_pair.toml", rows=["D.BBAD", "DBAABD"])
+    code, output = run(CASES / "mos_pair.toml", gds)
+    assert code == 1
+    assert "wrong count in D1, 3 gates found, 4 expected" in last_line(output)
+
+
+def test_mos_gates_on_unused_layer_fail(tmp_path):
+    used = set(layers().values())
+    unused = next((number, 0) for number in range(1, 256) if (number, 0) not in used)
+    gds = draw_case(tmp_path / "pair.gds", "mos_pair.toml", gate_layer=unused)
+    code, output = run(CASES / "mos_pair.toml", gds)
+    assert code == 1
+    assert last_line(output).startswith("centroid: FAIL no MOS gates found")
+
+
+def test_mos_unlabelled_drain_fails(tmp_path):
+    gds = draw_case(tmp_path / "pair.gds", "mos_pair.toml", unlabelled={"D1"})
+    code, output = run(CASES / "mos_pair.toml", gds)
+    assert code == 1
+    assert "extra group unlabelled-1, 4 gates on a drain net without a label" in last_line(output)
+    assert "missing group D1, 4 gates expected" in last_line(output)
+
+
+@pytest.mark.parametrize("strips, words", [
+    ({(0, 0): "D2"}, "gate at (0.250, 1.000) um lies between two drain nets, D1 and D2"),
+    ({(0, 3): None}, "gate at (6.250, 1.000) um has source or drain on one side only"),
+    ({(0, 1): "G"},  "gate at (2.250, 1.000) um has no drain net on either side (S, G)"),
+])
+def test_mos_gate_sides_fail(tmp_path, strips, words):
+    gds = draw_case(tmp_path / "two.gds", "mos_two.toml", strips=strips)
+    code, output = run(CASES / "mos_two.toml", gds)
+    assert code == 1
+    assert words in last_line(output)
+
+
+# ------------------------------------------------------------------------------
+# Compiled MOS cells
+# ------------------------------------------------------------------------------
+
+def build_mos(path, gds):
+    canvas = build_mos_cell(load(path))
+    canvas.layout.write(str(gds))
+    return gds
+
+
+def test_built_mos_cells_pass(tmp_path):
+    cells = [path for path in sorted((ROOT / "cells").glob("*.toml")) if load(path).is_mos]
+    assert cells, "no MOS cell descriptions in cells/"
+    failed = {}
+    for path in cells:
+        code, output = run(path, build_mos(path, tmp_path / f"{path.stem}.gds"))
+        if code != 0:
+            failed[path.stem] = last_line(output)
+    assert not failed, failed
+
+
+def test_built_mos_cell_with_cut_gate_fails(tmp_path):
+    # Without its GatPoly the drain and source of a finger become one net
+    path = ROOT / "cells" / "hv_pair_nmos.toml"
+    gds = build_mos(path, tmp_path / "hv_pair_nmos.gds")
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    layout.flatten(layout.cell(path.stem).cell_index(), -1, True)
+    shapes = layout.cell(path.stem).shapes(layout.layer(*layer("GatPoly")))
+    fingers = sorted(shapes.each(), key=lambda shape: (shape.bbox().center().x, shape.bbox().center().y))
+    shapes.erase(fingers[len(fingers) // 2])
+    layout.write(str(gds))
+
+    code, output = run(path, gds)
+    assert code == 1
+    assert last_line(output).startswith("centroid: FAIL")

@@ -2,35 +2,22 @@
 # test_coupling.py  Summing-node coupling check on extracted netlists
 # ==============================================================================
 
-import os
 import subprocess
 import sys
-from pathlib import Path
 
 import pytest
 
 from alrune.checks.coupling import InputError, measure, report, spice_number
+from check_helpers import ROOT, environment, last_line, run_module
 
-ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "coupling"
 
 ARRAY = CASES / "array.toml"
 PAIR  = CASES / "pair.toml"
 
 
-def env():
-    return dict(os.environ, PYTHONPATH=str(ROOT) + os.pathsep + os.environ.get("PYTHONPATH", ""))
-
-
 def run(extracted, description=ARRAY, reference=PAIR, reference_extracted=CASES / "pair.spice"):
-    done = subprocess.run([sys.executable, "-m", "alrune.checks.coupling", str(description), str(extracted),
-                           str(reference), str(reference_extracted)],
-                          cwd=ROOT, env=env(), capture_output=True, text=True, timeout=120)
-    return done.returncode, done.stdout
-
-
-def last_line(output):
-    return output.strip().splitlines()[-1]
+    return run_module("alrune.checks.coupling", description, extracted, reference, reference_extracted)
 
 
 def small(name):
@@ -172,10 +159,10 @@ def test_cap_array():
     for cell in ("cap_array", "cap_pair"):
         done = subprocess.run([sys.executable, "-m", "alrune.compiler", "build", f"cells/{cell}.toml",
                                "--gds", f"build/gds/{cell}.gds", "--netlist", f"build/netlist/{cell}.spice"],
-                              cwd=ROOT, env=env(), capture_output=True, text=True, timeout=300)
+                              cwd=ROOT, env=environment(), capture_output=True, text=True, timeout=300)
         assert done.returncode == 0, done.stdout + done.stderr
     done = subprocess.run(["signoff", "extract", "signoff/mdac.toml", "cap_array", "cap_pair"],
-                          cwd=ROOT, env=env(), capture_output=True, text=True, timeout=300)
+                          cwd=ROOT, env=environment(), capture_output=True, text=True, timeout=300)
     assert done.returncode == 0, done.stdout + done.stderr
 
     result = measure(ROOT / "cells" / "cap_array.toml", ROOT / "build" / "extracted" / "cap_array.spice",

@@ -60,6 +60,16 @@ BAD = [
     ("bad_port_net.toml",               20, "'Y'"),
     ("bad_ground.toml",                  8, "'GND'"),
     ("bad_unknown_key.toml",            26, "'dumy'"),
+    ("bad_mos_device.toml",             10, "'nokit_nmos'"),
+    ("bad_mos_dummy.toml",              31, "one net"),
+    ("bad_mos_net.toml",                16, "'GX'"),
+    ("bad_mos_key.toml",                19, "'w'"),
+    ("bad_ring_kind.toml",              41, "'deepwell'"),
+    ("bad_ring_supply.toml",            42, "'VDD'"),
+    ("bad_ring_well.toml",              48, "isolated p-well"),
+    ("bad_ring_side.toml",              48, "'up'"),
+    ("bad_ring_order.toml",             40, "after the well rings"),
+    ("bad_ring_pmos.toml",              41, "sg13_hv_nmos"),
 ]
 
 
@@ -131,3 +141,17 @@ def test_cap_array():
         assert len(own) == 4
         assert sum(site.row for site in own) / 4 == 2.5
         assert sum(site.col for site in own) / 4 == 2.5
+
+
+def test_mos_pair():
+    description = load(CASES / "good_mos.toml")
+    assert description.is_mos
+    assert description.devices["MA"].terminals == {"d": "D1", "g": "G", "s": "S", "b": "VSSA"}
+    assert description.expected_groups() == {"VSSA": 2, "D1": 2, "D2": 2}
+
+    well, substrate = description.rings
+    assert (well.kind, well.supply, well.well, well.line) == ("nwell", "VDDA", "VSSA", 40)
+    assert (substrate.kind, substrate.supply, substrate.well) == ("psub", "VSUB", "")
+    assert substrate.sides == ["north", "east", "south", "west"]
+    assert substrate.encloses == ["pair"]
+    assert description.guarded(substrate) == 6

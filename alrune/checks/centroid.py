@@ -1,5 +1,5 @@
 # ==============================================================================
-# checks/centroid.py  Centroid coincidence check for MIM arrays
+# checks/centroid.py  Centroid coincidence check for MIM and MOS arrays
 # ==============================================================================
 
 import math
@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from alrune.checks import command_line
+from alrune.checks import LOAD_ERRORS, command_line, flat_region, load_description, top_labels
 from alrune.compiler import description as spec
 from alrune.devices.geometry import LayoutReadError, read_layout
 from alrune.pdk import KitError, layer
@@ -17,35 +17,26 @@ from alrune.pdk import KitError, layer
 LIMIT = 1.0
 USAGE = "usage: python3 -m alrune.checks.centroid DESCRIPTION.toml LAYOUT.gds"
 
-LAYERS   = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
-            "TopVia1", "TopMetal1", "MIM", "Vmim")
+STACK    = ("Metal1", "Via1", "Metal2", "Via2", "Metal3", "Via3", "Metal4", "Via4", "Metal5",
+            "TopVia1", "TopMetal1")
 LABELLED = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
 PURPOSES = ("pin", "text")
 
 # MIM is not joined to Metal5. The MIM shape carries the top plate's node, and
 # the Metal5 plate around it is the bottom plate.
-LINKS = (
-    ("Metal1",  "Via1"),
-    ("Via1",    "Metal2"),
-    ("Metal2",  "Via2"),
-    ("Via2",    "Metal3"),
-    ("Metal3",  "Via3"),
-    ("Via3",    "Metal4"),
-    ("Metal4",  "Via4"),
-    ("Via4",    "Metal5"),
-    ("Metal5",  "TopVia1"),
-    ("TopVia1", "TopMetal1"),
-    ("MIM",     "Vmim"),
-    ("Vmim",    "TopMetal1"),
-)
+MIM_LINKS = tuple(zip(STACK, STACK[1:])) + (("MIM", "Vmim"), ("Vmim", "TopMetal1"))
+
+# Source and drain (SD) is Activ NOT GatPoly, so the channel under a gate
+# never joins the diffusion on its two sides into one net.
+MOS_LINKS = tuple(zip(STACK, STACK[1:])) + (("SD", "Cont"), ("GatPoly", "Cont"), ("Cont", "Metal1"))
 
 
 class CheckError(Exception):
     pass
 
 
-def _count_units(count):
-    return f"{count} unit" if count == 1 else f"{count} units"
+def _count(count, kind="unit"):
+    return f"{count} {kind}" if count == 1 else f"{count} {kind}s"
 
 
 # ------------------------------------------------------------------------------
@@ -54,10 +45,10 @@ def _count_units(count):
 
 @dataclass
 class Unit:
-    x:      float
-    y:      float
-    bottom: str
-    top:    str
+    x:     float
+    y:     float
+    net:   str
+    other: str = ""
 
 
 @dataclass
@@ -82,6 +73,7 @@ class Group:
 class Result:
     name:       str
     gds:        str
+    kind:       str   = "unit"
     dbu:        float = 0.0
     groups:     dict  = field(default_factory=dict)
     units:      list  = field(default_factory=list)
@@ -111,12 +103,7 @@ def _load_description(description):
     path = Path(description)
     if not path.is_file():
         raise CheckError(f"description not found: {path}")
-    try:
-        return spec.load(path)
-    except spec.DescriptionError as error:
-        raise CheckError(f"bad description {error}") from error
-    except (OSError, ValueError, KeyError, TypeError, AttributeError) as error:
-        raise CheckError(f"bad description {path}: {type(error).__name__} {error}") from error
+    return load_description(path, CheckError, LOAD_ERRORS)
 
 
 def _expected_groups(description):
@@ -139,51 +126,27 @@ def _read_layout(gds_path, top_name):
 # Extraction
 # ------------------------------------------------------------------------------
 
-def _labels(layout, top):
-    found = []
-    for name in LABELLED:
-        for purpose in PURPOSES:
-            index = layout.find_layer(*layer(name, purpose))
-            if index is None:
-                continue
-            for shape in top.shapes(index).each(kdb.Shapes.STexts):
-                text = shape.text
-                found.append((name, kdb.Point(text.x, text.y), text.string.strip()))
-    return found
+def _layers(l2n, layout, names):
+    return {name: l2n.make_layer(layout.layer(*layer(name)), name) for name in names}
 
 
 # Nets are kept by cluster id. A Net object is only valid while its
 # LayoutToNetlist lives, and that ends when the extraction returns.
-def _nets_under(l2n, circuit, units, region):
+def _nets_under(l2n, circuit, polygons, region):
     hits = {}
     for net in circuit.each_net():
         shapes = l2n.shapes_of_net(net, region, True)
         if shapes.is_empty():
             continue
-        for polygon in units.overlapping(shapes).each():
+        for polygon in polygons.overlapping(shapes).each():
             hits.setdefault(polygon, []).append(net.cluster_id)
     return hits
 
 
-def _extract(layout, top):
-    numbers = {name: layer(name) for name in LAYERS}
-
-    # Top-cell labels only, taken before flattening pulls in those of subcells
-    labels = _labels(layout, top)
-    layout.flatten(top.cell_index(), -1, True)
-
-    mim = layout.find_layer(*numbers["MIM"])
-    units = kdb.Region(top.begin_shapes_rec(mim)).merged() if mim is not None else kdb.Region()
-    if units.is_empty():
-        ln, dt = numbers["MIM"]
-        raise CheckError(f"no MIM units found on layer {ln}/{dt} in {top.name}")
-
-    # Connectivity
-    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
-    regions = {name: l2n.make_layer(layout.layer(*numbers[name]), name) for name in LAYERS}
-    for name in LAYERS:
-        l2n.connect(regions[name])
-    for lower, upper in LINKS:
+def _netlist(l2n, top, labels, regions, links):
+    for region in regions.values():
+        l2n.connect(region)
+    for lower, upper in links:
         l2n.connect(regions[lower], regions[upper])
     l2n.extract_netlist()
     circuit = l2n.netlist().circuit_by_name(top.name)
@@ -205,10 +168,137 @@ def _extract(layout, top):
     split = sorted(string for string, nets in holders.items() if len(nets) > 1)
     if split:
         raise CheckError("label on separate nets: " + ", ".join(split))
+    return circuit, names
 
+
+def _by_position(region):
+    return sorted(region.each(), key=lambda polygon: (polygon.bbox().center().x, polygon.bbox().center().y))
+
+
+def _extract_units(layout, top, labels):
+    units = flat_region(layout, top, "MIM")
+    if units.is_empty():
+        ln, dt = layer("MIM")
+        raise CheckError(f"no MIM units found on layer {ln}/{dt} in {top.name}")
+
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    regions = _layers(l2n, layout, STACK + ("MIM", "Vmim"))
+    circuit, names = _netlist(l2n, top, labels, regions, MIM_LINKS)
     bottoms = _nets_under(l2n, circuit, units, regions["Metal5"])
     tops    = _nets_under(l2n, circuit, units, regions["MIM"])
-    return units, bottoms, tops, names
+    return [(unit.bbox(), (bottoms.get(unit, []), tops.get(unit, []))) for unit in _by_position(units)], names
+
+
+def _extract_gates(layout, top, labels):
+    activ = flat_region(layout, top, "Activ")
+    poly  = flat_region(layout, top, "GatPoly")
+    gates = (poly & activ).merged()
+    if gates.is_empty():
+        (pn, pd), (an, ad) = layer("GatPoly"), layer("Activ")
+        raise CheckError(f"no MOS gates found on GatPoly {pn}/{pd} over Activ {an}/{ad} in {top.name}")
+    pieces = (activ - poly).merged()
+
+    l2n = kdb.LayoutToNetlist(kdb.RecursiveShapeIterator(layout, top, []))
+    regions = _layers(l2n, layout, STACK + ("GatPoly", "Cont"))
+    regions["SD"] = l2n.make_layer(layout.layer(*layer("Activ")), "Activ") - regions["GatPoly"]
+    l2n.register(regions["SD"], "SD")
+    circuit, names = _netlist(l2n, top, labels, regions, MOS_LINKS)
+    nets = _nets_under(l2n, circuit, pieces, regions["SD"])
+
+    # Side nets of every gate, left to right or bottom to top
+    sites = []
+    for gate in _by_position(gates):
+        sides = _by_position(pieces.interacting(kdb.Region(gate)))
+        sites.append((gate.bbox(), [nets[piece][0] for piece in sides]))
+    return sites, names
+
+
+def _extract(layout, top, gather):
+    # Top-cell labels only, taken before flattening pulls in those of subcells
+    labels = top_labels(layout, top, LABELLED, PURPOSES)
+    layout.flatten(top.cell_index(), -1, True)
+    return gather(layout, top, labels)
+
+
+# ------------------------------------------------------------------------------
+# Grouping
+# ------------------------------------------------------------------------------
+
+class _Names:
+    """Net names from labels, with unlabelled nets numbered as they are met."""
+
+    def __init__(self, labels):
+        self.labels     = labels
+        self.unlabelled = {}
+        self.shorted    = []
+
+    def __call__(self, net):
+        labels = self.labels.get(net)
+        if not labels:
+            if net not in self.unlabelled:
+                self.unlabelled[net] = f"unlabelled-{len(self.unlabelled) + 1}"
+            return self.unlabelled[net]
+        if len(labels) > 1:
+            joined = ",".join(sorted(labels))
+            if joined not in self.shorted:
+                self.shorted.append(joined)
+            return joined
+        return next(iter(labels))
+
+
+def _plate(terminals, name, where):
+    bottoms, tops = terminals
+    if not bottoms:
+        raise CheckError(f"MIM unit at {where} has no Metal5 plate under it")
+    if len(bottoms) > 1:
+        plates = ", ".join(sorted(name(net) for net in bottoms))
+        raise CheckError(f"MIM unit at {where} sits on {len(bottoms)} Metal5 nets ({plates})")
+    return name(bottoms[0]), name(tops[0]) if tops else ""
+
+
+class _Drains:
+    """Tells the drain side of a gate from the terminal nets of the description."""
+
+    def __init__(self, description, expected):
+        self.ports   = set(description.ports)
+        self.drains  = set(expected)
+        self.sources = {device.s for device in description.devices.values()}
+        self.pairs   = {}
+        for device in description.devices.values():
+            self.pairs.setdefault(frozenset((device.d, device.s)), set()).add(device.d)
+
+    # When no device pairs the two side nets, the higher rank is the drain.
+    # A net that is a drain and also a source (a supply that ties the dummies)
+    # ranks below an unlabelled net, so a drain that lost its label still
+    # forms its own group.
+    def rank(self, net):
+        if net in self.drains:
+            return 1 if net in self.sources else 3
+        return 2 if net not in self.ports else 0
+
+    def __call__(self, terminals, name, where):
+        if len(terminals) != 2:
+            sides = "no source or drain" if not terminals else \
+                    "source or drain on one side only" if len(terminals) == 1 else \
+                    f"{len(terminals)} source and drain pieces"
+            raise CheckError(f"gate at {where} has {sides}")
+        first, second = (name(net) for net in terminals)
+        if first == second:
+            return first, second
+
+        matched = self.pairs.get(frozenset((first, second)), set())
+        if len(matched) == 1:
+            drain = next(iter(matched))
+        else:
+            ranks = {net: self.rank(net) for net in (first, second)}
+            best = max(ranks.values())
+            if best == 0:
+                raise CheckError(f"gate at {where} has no drain net on either side ({first}, {second})")
+            if list(ranks.values()).count(best) > 1:
+                low, high = sorted((first, second))
+                raise CheckError(f"gate at {where} lies between two drain nets, {low} and {high}")
+            drain = first if ranks[first] == best else second
+        return drain, second if drain == first else first
 
 
 # ------------------------------------------------------------------------------
@@ -233,9 +323,15 @@ def measure(description, gds_path):
         description = _load_description(description)
         result.name = description.name
         expected = _expected_groups(description)
+        if description.is_mos:
+            result.kind, terminal = "gate", "drain"
+            gather, classify = _extract_gates, _Drains(description, expected)
+        else:
+            terminal = "bottom plate"
+            gather, classify = _extract_units, _plate
         layout, top = _read_layout(gds_path, description.name)
         result.dbu = layout.dbu
-        units, bottoms, tops, names = _extract(layout, top)
+        sites, labels = _extract(layout, top, gather)
     except CheckError as error:
         result.problems.append(str(error))
         return result
@@ -246,53 +342,30 @@ def measure(description, gds_path):
     for net, count in expected.items():
         result.groups[net] = Group(net, count)
 
-    # Name every net the units touch
-    unlabelled = {}
-    shorted = []
-
-    def net_name(net):
-        labels = names.get(net)
-        if not labels:
-            if net not in unlabelled:
-                unlabelled[net] = f"unlabelled-{len(unlabelled) + 1}"
-            return unlabelled[net]
-        if len(labels) > 1:
-            joined = ",".join(sorted(labels))
-            if joined not in shorted:
-                shorted.append(joined)
-            return joined
-        return next(iter(labels))
-
     # Units in position order, so unlabelled nets are numbered the same every run
-    polygons = sorted(units.each(), key=lambda polygon: (polygon.bbox().center().x, polygon.bbox().center().y))
-    for polygon in polygons:
-        box = polygon.bbox()
+    name = _Names(labels)
+    for box, terminals in sites:
         x, y = (box.left + box.right) / 2, (box.bottom + box.top) / 2
-        where = f"({x * result.dbu:.3f}, {y * result.dbu:.3f}) um"
-        under = bottoms.get(polygon, [])
-        if not under:
-            result.problems.append(f"MIM unit at {where} has no Metal5 plate under it")
+        try:
+            net, other = classify(terminals, name, f"({x * result.dbu:.3f}, {y * result.dbu:.3f}) um")
+        except CheckError as error:
+            result.problems.append(str(error))
             continue
-        if len(under) > 1:
-            plates = ", ".join(sorted(net_name(net) for net in under))
-            result.problems.append(f"MIM unit at {where} sits on {len(under)} Metal5 nets ({plates})")
-            continue
-        top_nets = tops.get(polygon, [])
-        unit = Unit(x, y, net_name(under[0]), net_name(top_nets[0]) if top_nets else "")
+        unit = Unit(x, y, net, other)
         result.units.append(unit)
-        result.groups.setdefault(unit.bottom, Group(unit.bottom, 0)).units.append(unit)
+        result.groups.setdefault(net, Group(net, 0)).units.append(unit)
 
     # Group counts
-    for labels in shorted:
-        result.problems.append(f"one net carries the labels {labels}")
+    for joined in name.shorted:
+        result.problems.append(f"one net carries the labels {joined}")
     for group in result.groups.values():
-        found = _count_units(group.found)
-        if group.expected == 0 and group.net in unlabelled.values():
-            result.problems.append(f"extra group {group.net}, {found} on a bottom plate net without a label")
+        found = _count(group.found, result.kind)
+        if group.expected == 0 and group.net in name.unlabelled.values():
+            result.problems.append(f"extra group {group.net}, {found} on a {terminal} net without a label")
         elif group.expected == 0:
             result.problems.append(f"extra group {group.net} with {found}")
         elif group.found == 0:
-            result.problems.append(f"missing group {group.net}, {_count_units(group.expected)} expected")
+            result.problems.append(f"missing group {group.net}, {_count(group.expected, result.kind)} expected")
         elif group.found != group.expected:
             result.problems.append(f"wrong count in {group.net}, {found} found, {group.expected} expected")
 
@@ -317,11 +390,11 @@ def report(result):
         counts = f"{group.found}/{group.expected}"
         if group.units:
             x, y = group.centroid
-            lines.append(f"group {group.net:<{width}}  {counts:>7} units  "
+            lines.append(f"group {group.net:<{width}}  {counts:>7} {result.kind}s  "
                          f"centroid {x * result.dbu:11.4f} {y * result.dbu:11.4f} um  "
                          f"offset {x - centre[0]:+9.2f} {y - centre[1]:+9.2f} dbu")
         else:
-            lines.append(f"group {group.net:<{width}}  {counts:>7} units  "
+            lines.append(f"group {group.net:<{width}}  {counts:>7} {result.kind}s  "
                          f"centroid {'-':>11} {'-':>11} um  offset {'-':>9} {'-':>9} dbu")
 
     if result.worst_pair:
@@ -331,7 +404,7 @@ def report(result):
         lines.append("worst pair none, one group only")
 
     if result.passed:
-        lines.append(f"centroid: PASS {len(result.groups)} groups, {_count_units(len(result.units))}, "
+        lines.append(f"centroid: PASS {len(result.groups)} groups, {_count(len(result.units), result.kind)}, "
                      f"worst pair {result.distance:.2f} dbu within {LIMIT:g} dbu")
     else:
         lines.append("centroid: FAIL " + "; ".join(result.problems))

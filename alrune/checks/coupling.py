@@ -8,8 +8,7 @@ import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from alrune.checks import command_line
-from alrune.compiler import description as spec
+from alrune.checks import command_line, load_description
 from alrune.pdk import KitError, kit_root
 
 LIMIT      = 0.1
@@ -296,15 +295,6 @@ def cap_area_density():
     raise InputError(f"{path}: no cap_carea in section {CORNER}")
 
 
-def _load_description(description):
-    if isinstance(description, spec.Description):
-        return description
-    try:
-        return spec.load(description)
-    except spec.DescriptionError as error:
-        raise InputError(f"bad description {error}") from error
-
-
 def _nets(description):
     ground = description.ground
     devices = description.devices.values()
@@ -373,8 +363,8 @@ def _sides(description, netlist, summing, units, carea):
 def measure(description, extracted, reference_description, reference_extracted):
     result = Result()
     try:
-        description = _load_description(description)
-        reference = _load_description(reference_description)
+        description = load_description(description, InputError)
+        reference = load_description(reference_description, InputError)
         result.name, result.reference = description.name, reference.name
         summing, bottoms, units = _nets(description)
         reference_summing, reference_bottoms, reference_units = _nets(reference)

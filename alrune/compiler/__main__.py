@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 from alrune.compiler.description import DescriptionError, load
+from alrune.compiler.mos import MosError, build_mos_cell
 from alrune.compiler.netlister import netlist
 from alrune.compiler.tiler import TilerError, tile_mim_array
 from alrune.pdk import KitError
@@ -32,9 +33,9 @@ def main(argv=None):
     command = f"python3 -m alrune.compiler build {args.description} --gds {args.gds} --netlist {args.netlist}"
     try:
         description = load(args.description)
-        canvas = tile_mim_array(description)
+        canvas = build_mos_cell(description) if description.is_mos else tile_mim_array(description)
         text = netlist(description, command)
-    except (DescriptionError, TilerError, KitError, ValueError) as error:
+    except (DescriptionError, TilerError, MosError, KitError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
 

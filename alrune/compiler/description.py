@@ -11,13 +11,21 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 UNIT_DEVICE = "cap_cmim"
+MOS_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 LETTERS     = frozenset(string.ascii_letters)
 
-TOP_KEYS    = {"cell", "unit", "device", "grid"}
-CELL_KEYS   = {"name", "ports", "ground"}
+TOP_KEYS    = {"cell", "unit", "device", "grid", "ring"}
+CELL_KEYS   = {"name", "ports", "ground", "buses"}
 UNIT_KEYS   = {"device", "w", "l"}
 DEVICE_KEYS = {"top", "bottom", "dummy", "w", "l"}
+MOS_KEYS    = {"d", "g", "s", "b", "dummy"}
 GRID_KEYS   = {"name", "legend", "rows"}
+RING_KEYS   = {"kind", "supply", "well", "encloses", "sides"}
+
+# psub: p+ substrate ring; nwell: NWell ring over nBuLay with the p+ tap of
+# the isolated p-well inside; ntap: n+ tap ring in the NWell of PMOS devices
+RING_KINDS  = ("psub", "nwell", "ntap")
+SIDES       = ("north", "east", "south", "west")
 
 
 class DescriptionError(Exception):
@@ -40,6 +48,32 @@ class Device:
     dummy:  bool
     w:      float
     l:      float
+
+
+@dataclass
+class MosDevice:
+    name:  str
+    d:     str
+    g:     str
+    s:     str
+    b:     str
+    dummy: bool
+    w:     float
+    l:     float
+
+    @property
+    def terminals(self):
+        return {"d": self.d, "g": self.g, "s": self.s, "b": self.b}
+
+
+@dataclass
+class Ring:
+    kind:     str
+    supply:   str
+    well:     str
+    encloses: list
+    sides:    list
+    line:     int
 
 
 @dataclass
@@ -77,6 +111,12 @@ class Description:
     unit_l:      float
     devices:     dict
     grids:       list = field(default_factory=list)
+    rings:       list = field(default_factory=list)
+    buses:       list = field(default_factory=list)
+
+    @property
+    def is_mos(self):
+        return self.unit_device in MOS_DEVICES
 
     def grid(self, name):
         for grid in self.grids:
@@ -89,11 +129,17 @@ class Description:
                 for r, row in enumerate(grid.rows) for c, letter in enumerate(row)]
 
     def expected_groups(self):
+        """Unit counts by the net that groups them: bottom plate or drain."""
         counts = {}
         for grid in self.grids:
             for site in self.sites(grid):
-                counts[site.device.bottom] = counts.get(site.device.bottom, 0) + 1
+                net = site.device.d if self.is_mos else site.device.bottom
+                counts[net] = counts.get(net, 0) + 1
         return counts
+
+    def guarded(self, ring):
+        """Gate count inside a ring: every finger of its grids, dummies too."""
+        return sum(self.grid(name).nrows * self.grid(name).ncols for name in ring.encloses)
 
 
 # ------------------------------------------------------------------------------
@@ -298,14 +344,49 @@ def _cell(top):
     ground = cell.text("ground", required=False)
     if ground is not None and ground not in ports:
         raise cell.error(cell.line("ground"), f"ground '{ground}' is not one of the ports in [cell]")
-    return name, list(ports), ground or ""
+    buses = _names(cell, "buses", ports, "ports", [])
+    return name, list(ports), ground or "", buses
 
 
 def _unit(top):
     unit = top.table("unit", "[unit]")
     unit.known(UNIT_KEYS)
     device = unit.text("device", required=False) or UNIT_DEVICE
+    if device != UNIT_DEVICE and device not in MOS_DEVICES:
+        known = ", ".join((UNIT_DEVICE,) + MOS_DEVICES)
+        raise unit.error(unit.line("device"), f"device '{device}' in [unit] is not one of {known}")
     return device, unit.size("w"), unit.size("l")
+
+
+def _flag(entry, key, label):
+    value = entry.get(key, required=False)
+    if value is None:
+        return False
+    if not isinstance(value, bool):
+        raise entry.error(entry.line(key), f"{key} in {label} must be true or false")
+    return value
+
+
+def _mos_devices(top, ports, unit_w, unit_l):
+    tables = top.table("device", "[device]")
+    devices = {}
+    for name in tables.data:
+        label = f"[device.{name}]"
+        entry = tables.table(name, label)
+        entry.known(MOS_KEYS)
+
+        nets = {key: entry.text(key) for key in ("d", "g", "s", "b")}
+        for key, net in nets.items():
+            if net not in ports:
+                raise entry.error(entry.line(key),
+                                  f"{key} net '{net}' of device {name} is not one of the ports in [cell]")
+
+        # LVS drops a dummy only when every terminal is on one net
+        dummy = _flag(entry, "dummy", label)
+        if dummy and len(set(nets.values())) != 1:
+            raise entry.error(entry.line("dummy"), f"dummy {name} must tie d, g, s and b to one net")
+        devices[name] = MosDevice(name, nets["d"], nets["g"], nets["s"], nets["b"], dummy, unit_w, unit_l)
+    return devices
 
 
 def _devices(top, ports, unit_w, unit_l):
@@ -323,11 +404,7 @@ def _devices(top, ports, unit_w, unit_l):
                 raise entry.error(entry.line(key),
                                   f"{key} net '{net}' of device {name} is not one of the ports in [cell]")
 
-        dummy = entry.get("dummy", required=False)
-        if dummy is None:
-            dummy = False
-        elif not isinstance(dummy, bool):
-            raise entry.error(entry.line("dummy"), f"dummy in [device.{name}] must be true or false")
+        dummy = _flag(entry, "dummy", f"[device.{name}]")
 
         devices[name] = Device(name, nets["top"], nets["bottom"], dummy,
                                entry.size("w", unit_w), entry.size("l", unit_l))
@@ -405,6 +482,67 @@ def _grids(top, devices):
     return grids
 
 
+def _names(entry, key, allowed, what, default):
+    value = entry.get(key, required=False)
+    if value is None:
+        return list(default)
+    if not isinstance(value, list) or not all(isinstance(item, str) for item in value):
+        raise entry.error(entry.line(key), f"{key} in {entry.label} must be a list of {what}")
+    for number, item in enumerate(value):
+        if item not in allowed:
+            raise entry.error(entry.line(key), f"{key} in {entry.label} names '{item}', which is not a {what[:-1]}")
+        if item in value[:number]:
+            raise entry.error(entry.line(key), f"{key} in {entry.label} names '{item}' twice")
+    return list(value)
+
+
+def _rings(top, ports, unit_device, grids):
+    entries = top.get("ring", required=False)
+    if entries is None:
+        return []
+    if not isinstance(entries, list) or not all(isinstance(data, dict) for data in entries):
+        raise top.error(top.line("ring"), "rings must be written as [[ring]] tables")
+
+    rings = []
+    grid_names = [grid.name for grid in grids]
+    for index, data in enumerate(entries):
+        entry = _Table(top.path, top.source, data, ("ring", index), f"[[ring]] {index + 1}")
+        entry.known(RING_KEYS)
+
+        kind = entry.text("kind")
+        if kind not in RING_KINDS:
+            raise entry.error(entry.line("kind"), f"kind '{kind}' of {entry.label} is not one of {', '.join(RING_KINDS)}")
+        wanted = {"nwell": "sg13_hv_nmos", "ntap": "sg13_hv_pmos"}.get(kind)
+        if wanted and unit_device != wanted:
+            raise entry.error(entry.line("kind"), f"an {kind} ring guards {wanted} devices, not {unit_device}")
+        if kind != "psub" and any(ring.kind == kind for ring in rings):
+            raise entry.error(entry.line("kind"), f"a second {kind} ring in one cell")
+
+        nets = {}
+        for key in ("supply", "well"):
+            if key == "well" and kind != "nwell":
+                if "well" in data:
+                    raise entry.error(entry.line("well"), f"well names the isolated p-well tap of an nwell ring, "
+                                                          f"not of a {kind} ring")
+                nets[key] = ""
+                continue
+            nets[key] = entry.text(key)
+            if nets[key] not in ports:
+                raise entry.error(entry.line(key), f"{key} net '{nets[key]}' of {entry.label} is not one of the ports in [cell]")
+
+        encloses = _names(entry, "encloses", grid_names, "grid names", grid_names)
+        if not encloses:
+            raise entry.error(entry.line("encloses"), f"{entry.label} encloses no grid")
+        sides = _names(entry, "sides", SIDES, "sides", SIDES)
+        rings.append(Ring(kind, nets["supply"], nets["well"], encloses, sides, entry.line()))
+
+    # an inner ring must come before the rings around it
+    order = [ring.kind for ring in rings]
+    if "psub" in order and any(kind != "psub" for kind in order[order.index("psub"):]):
+        raise top.error(rings[order.index("psub")].line, "a psub ring must come after the well rings it encloses")
+    return rings
+
+
 # ------------------------------------------------------------------------------
 # Reader
 # ------------------------------------------------------------------------------
@@ -415,8 +553,12 @@ def load(path):
     data = _parse(path, text)
     top = _Table(path, _Source(text), data, (), "the description")
     top.known(TOP_KEYS)
-    name, ports, ground = _cell(top)
+    name, ports, ground, buses = _cell(top)
     unit_device, unit_w, unit_l = _unit(top)
-    devices = _devices(top, ports, unit_w, unit_l)
+    if unit_device in MOS_DEVICES:
+        devices = _mos_devices(top, ports, unit_w, unit_l) if "device" in top.data else {}
+    else:
+        devices = _devices(top, ports, unit_w, unit_l)
     grids = _grids(top, devices)
-    return Description(str(path), name, ports, ground, unit_device, unit_w, unit_l, devices, grids)
+    rings = _rings(top, ports, unit_device, grids)
+    return Description(str(path), name, ports, ground, unit_device, unit_w, unit_l, devices, grids, rings, buses)

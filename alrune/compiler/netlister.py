@@ -7,6 +7,24 @@ def _um(value):
     return f"{value:g}u"
 
 
+def _mos_lines(description):
+    """One device a name with its total W and finger count; dummies left out."""
+    fingers = {}
+    for grid in description.grids:
+        for site in description.sites(grid):
+            fingers[site.device.name] = fingers.get(site.device.name, 0) + 1
+
+    lines = []
+    for name, device in description.devices.items():
+        if device.dummy or name not in fingers:
+            continue
+        count = fingers[name]
+        width = round(device.w * count, 6)
+        lines.append(f"X{name} {device.d} {device.g} {device.s} {device.b} {description.unit_device} "
+                     f"w={_um(width)} l={_um(device.l)} ng={count}")
+    return lines
+
+
 def netlist(description, command):
     lines = [
         f"* {description.name}.spice  Netlist of the {description.name} cell",
@@ -14,6 +32,9 @@ def netlist(description, command):
         "",
         f".subckt {description.name} {' '.join(description.ports)}",
     ]
+    if description.is_mos:
+        return "\n".join(lines + _mos_lines(description) + [f".ends {description.name}"]) + "\n"
+
     counts = {}
     for grid in description.grids:
         for site in description.sites(grid):

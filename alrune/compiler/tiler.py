@@ -81,6 +81,8 @@ def slot(channel_x, index):
 def tile_mim_array(description):
     if len(description.grids) != 1:
         raise TilerError(f"{description.path}: a MIM array takes exactly one grid")
+    if description.rings:
+        raise TilerError(f"{description.path}: the tiler draws no rings around a MIM array")
     grid = description.grids[0]
     ground = description.ground
     if not ground:

@@ -1,0 +1,281 @@
+.. ==============================================================================
+.. hv_devices.rst  Datasheet of the HV MOS pairs, mirrors and rings
+.. ==============================================================================
+
+================================================
+HV MOS Pairs, Mirrors and Guard Rings
+================================================
+
+1. Description
+==============
+
+The four cells below are the transistor primitives of the stage-1 MDAC. Each
+is drawn and netlisted from one placement description in ``cells/``, with one
+grid letter per gate finger. The library draws sg13_hv_nmos and sg13_hv_pmos
+fingers itself from the rule table in ``alrune/pdk`` (Activ, GatPoly, Cont,
+Metal1, pSD, ThickGateOx), and the kit's PCells are not used.
+
+Adjacent fingers share a diffusion strip when they have a net in common
+there, and a row splits into diffusion islands where they do not. Every row
+ends in a dummy finger on its own island, with all four terminals on the well
+net, so LVS drops it and the netlister leaves it out. Each strip carries a
+Metal1 column over one line of contacts, and each gate one poly contact below
+the diffusion. Gate nets run on Metal2 tracks below the row and strip nets on
+Metal2 tracks above it, one track a net. Every second row is flipped in y, so
+two rows meet strip band to strip band, and a two-row common-centroid pattern
+then maps onto itself under a half turn with the two sides exchanged. Each net
+has a Metal3 bus right of the rows, in the order given by ``buses`` where the
+description names one, and every bus runs down across the south side of each
+ring to its pin at the foot of the cell.
+
+The NMOS cells sit in an isolated p-well over nBuLay. From the inside out,
+the isolated p-well is tapped by a p+ ring to VSSA, closed by an NWell ring
+with an n+ tap to VDDA, and surrounded by the p+ substrate ring to VSUB. The
+PMOS cells sit in one NWell, tapped by an n+ ring to VDDA, inside the p+
+substrate ring to VSUB. A ring is tied where the bus of its net crosses its
+south side, by two Via1 and two Via2 on a Metal2 pad.
+
+2. Cells
+========
+
+The cells are listed below. W is the total width of one device and ng its
+finger count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 16 20 22 24
+
+   * - Cell
+     - Device
+     - W / L / ng
+     - Pattern
+     - Rings
+   * - ``hv_pair_nmos``
+     - sg13_hv_nmos
+     - 250 um / 0.5 um / 20
+     - two rows, ABBA x5 over BAAB x5
+     - p+ tap, n-well with nBuLay, p+ substrate
+   * - ``hv_pair_pmos``
+     - sg13_hv_pmos
+     - 80 um / 0.5 um / 8
+     - two rows, ABBA x2 over BAAB x2
+     - n+ tap, p+ substrate
+   * - ``hv_mirror_nmos``
+     - sg13_hv_nmos
+     - 20 um / 2 um / 4 each
+     - one row, AABBCCCCBBAA
+     - p+ tap, n-well with nBuLay, p+ substrate
+   * - ``hv_mirror_pmos``
+     - sg13_hv_pmos
+     - 20 um / 2 um / 4 each
+     - one row, AABBCCCCBBAA
+     - n+ tap, p+ substrate
+
+In the mirrors MA is the diode-connected reference and MB and MC are the 1:1
+outputs. Every device of a pair or mirror has its drain group on the common
+centroid of the cell.
+
+3. Ports
+========
+
+The ports are listed below. A cell has only the ports its devices and rings
+use.
+
+======== ========== ===========================================================
+Port     Layer      Function
+======== ========== ===========================================================
+D1, D2   Metal3     pair drains of MA and MB
+G1, G2   Metal3     pair gates of MA and MB
+S        Metal3     common source of the pair
+G        Metal3     mirror gate and drain of the reference MA
+D2, D3   Metal3     mirror outputs of MB and MC
+VSSA     Metal3     isolated p-well tap, NMOS body and NMOS dummies
+VDDA     Metal3     n-well ring or n+ tap, PMOS body and PMOS dummies
+VSUB     Metal3     p+ substrate ring
+======== ========== ===========================================================
+
+4. Figures
+==========
+
+The figures below were taken on the layout of the commit that adds these
+cells, from ``signoff run signoff/mdac.toml`` (drc, lvs and pex),
+``make check-centroid`` and ``make check-rings``. Capacitances are from
+Magic's extraction at the typical corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Figure
+     - hv_pair_nmos
+     - hv_pair_pmos
+     - hv_mirror_nmos
+     - hv_mirror_pmos
+   * - Cell size (um)
+     - 41.22 x 48.73
+     - 25.46 x 39.73
+     - 52.78 x 21.03
+     - 47.58 x 17.03
+   * - Area (area_um2)
+     - 2008.7
+     - 1011.5
+     - 1110.0
+     - 810.3
+   * - DRC
+     - no violation
+     - no violation
+     - no violation
+     - no violation
+   * - LVS
+     - 2 devices, 8 ports
+     - 2 devices, 7 ports
+     - 3 devices, 6 ports
+     - 3 devices, 5 ports
+   * - Wiring capacitance (wiring_fF)
+     - 173.4 fF
+     - 81.5 fF
+     - 62.4 fF
+     - 52.6 fF
+   * - Worst centroid pair
+     - 0.00 dbu
+     - 0.00 dbu
+     - 0.00 dbu
+     - 0.00 dbu
+   * - Rings closed and tied
+     - 3 of 3
+     - 2 of 2
+     - 3 of 3
+     - 2 of 2
+
+The extracted couplings of the matched nets of the two pairs are listed
+below. They are read from the pex netlists of the same run
+(``build/signoff/mdac/netlists``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Coupling
+     - hv_pair_nmos
+     - hv_pair_pmos
+   * - D1 to G1, D2 to G2
+     - 7.84 fF, 7.95 fF
+     - 4.00 fF, 4.11 fF
+   * - D1 to G2, D2 to G1
+     - 0.10 fF, 0.16 fF
+     - 0.09 fF, 0.16 fF
+   * - D1 to S, D2 to S
+     - 25.08 fF, 25.56 fF
+     - 11.06 fF, 11.54 fF
+   * - D1 to well net, D2 to well net
+     - 9.98 fF, 10.22 fF
+     - 6.47 fF, 6.71 fF
+   * - G1 to well net, G2 to well net
+     - 24.79 fF, 21.46 fF
+     - 11.96 fF, 9.23 fF
+
+The well net is VSSA for the NMOS pair and VDDA for the PMOS pair. The
+drains differ by at most 0.5 fF in every coupling. The gates differ by up to
+3.3 fF to the well net, because the G1 bus runs beside the well-net bus over
+the full height of the cell while G2 is the outermost device bus.
+
+5. Rings
+========
+
+Every ring is drawn around the bounding box of the rows, their tracks and the
+bus field. The dimensions below are spacings chosen for the rings, and the
+rule each one meets is named where one applies.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Dimension
+     - Value
+     - Reason
+   * - Tap width (Activ and Metal1)
+     - 0.50 um
+     - one line of contacts with Cnt.c to spare
+   * - Core or well edge to the next ring
+     - 0.60 um
+     - above TGO.b, NW.f and M1.b
+   * - Ring to the well edge around it
+     - 0.60 um
+     - above NW.e and NBL.f
+   * - NWell ring width
+     - 2.00 um
+     - n+ tap centred, NW.e on both sides
+   * - nBuLay edge inside the outer NWell edge
+     - 1.00 um
+     - covers the hole and half of the NWell ring
+   * - pSD over a p+ tap
+     - 0.03 um
+     - pSD.c1
+
+6. Rows
+=======
+
+The dimensions of a row come from the rule table under the rule names of the
+SG13G2 Layout Rules. The values below are not rules but spacings chosen for
+the rows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 45
+
+   * - Spacing
+     - Value
+     - Reason
+   * - Inner strip width
+     - 0.38 um
+     - Cnt.f on both sides of a contact
+   * - End strip width
+     - 0.34 um
+     - Cnt.f and Cnt.c
+   * - Island gap
+     - 0.21 um
+     - Act.b
+   * - Strip column width
+     - 0.26 um
+     - a Via1 lands with V1.c to spare
+   * - Metal2 track width and pitch
+     - 0.40 um, 0.70 um
+     - above Mn.e
+   * - Metal3 bus width and pitch
+     - 0.80 um, 1.20 um
+     - two vias of a tie side by side
+
+7. Checks
+=========
+
+``make check-centroid`` groups the gates of every pair and mirror by the net
+of their drain, read from the GDS with klayout.db, and fails when two group
+centroids lie more than one database unit apart or a count differs from the
+description. ``make check-rings`` tests each ring layer on its own (Activ AND
+pSD or Activ NOT pSD, Metal1 and NWell closed with exactly one hole,
+contacts on every side, nBuLay over the whole NWell hole), counts the guarded
+gates in each hole and traces each ring's Metal1 to the pin of its supply.
+Both checks take the expected groups and rings from the description and fail
+on a missing or unreadable GDS.
+
+The planted faults and what the ring check printed in the fault run of
+``signoff run`` are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 38 40
+
+   * - Fault
+     - Patch
+     - Ring check
+   * - ``ring_segment_removed``
+     - east side of the p+ substrate ring of ``hv_pair_nmos`` left out of its
+       description
+     - Activ AND pSD and Metal1 open, gap 46.200 um, no Cont on the east side
+   * - ``ring_tie_cut``
+     - Via1, Via2 and pad of the n-well ring's tie to VDDA left out
+     - n-well ring Metal1 of ``hv_pair_nmos`` and ``hv_mirror_nmos`` untied
+
+The gap agrees with a hand calculation from the drawn ring. The outer edge of
+the p+ substrate ring spans 47.20 um in y, and the missing east side is that
+span less the 0.50 um north and south sides, 46.20 um.

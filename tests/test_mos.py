@@ -1,0 +1,186 @@
+# ==============================================================================
+# test_mos.py  MOS rows, netlists and ringed cells
+# ==============================================================================
+
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from alrune.compiler.description import MosDevice, load
+from alrune.compiler.mos import MosError, build_mos_cell
+from alrune.compiler.netlister import netlist
+from alrune.devices import mos
+from alrune.pdk import layer
+
+ROOT  = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "description"
+CELLS = ["hv_pair_nmos", "hv_pair_pmos", "hv_mirror_nmos", "hv_mirror_pmos"]
+
+
+def device(name, d, s, g="G", dummy=False):
+    return MosDevice(name, d, g, s, "B", dummy, 1.0, 0.5)
+
+
+A  = device("A", "D1", "S")
+B  = device("B", "D2", "S")
+C  = device("C", "X", "Y")
+DM = device("DM", "B", "B", g="B", dummy=True)
+
+
+# ------------------------------------------------------------------------------
+# Row plan
+# ------------------------------------------------------------------------------
+
+def test_abba_shares_every_strip():
+    islands = mos.plan_row([A, B, B, A], 500)
+    assert len(islands) == 1
+    assert [strip.net for strip in islands[0].strips] == ["D1", "S", "D2", "S", "D1"]
+
+    # one gate pitch inside an island, and the end strips hold Cnt.c
+    gates = [finger.x for finger in islands[0].fingers]
+    assert {b - a for a, b in zip(gates, gates[1:])} == {500 + mos.STRIP_INNER}
+    assert gates[0] == mos.STRIP_END == 340
+    assert islands[0].right == 4 * 500 + 3 * 380 + 2 * 340
+
+
+def test_dummies_stand_on_their_own_islands():
+    islands = mos.plan_row([DM, A, B, B, A, DM], 500)
+    assert len(islands) == 3
+    assert [len(island.fingers) for island in islands] == [1, 4, 1]
+    assert islands[1].left - islands[0].right == 210
+    assert islands[2].left - islands[1].right == 210
+    assert [strip.net for strip in islands[0].strips] == ["B", "B"]
+
+
+def test_mirror_groups_keep_one_diffusion():
+    one = device("A", "G", "VDD")
+    two = device("B", "D2", "VDD")
+    three = device("C", "D3", "VDD")
+    islands = mos.plan_row([one, one, two, two, three, three], 2000)
+    assert len(islands) == 1
+    assert [strip.net for strip in islands[0].strips] == ["VDD", "G", "VDD", "D2", "VDD", "D3", "VDD"]
+
+
+def test_no_common_net_breaks_the_diffusion():
+    islands = mos.plan_row([A, C], 500)
+    assert len(islands) == 2
+    assert [strip.net for strip in islands[1].strips] == ["Y", "X"]
+
+
+def test_first_finger_turns_to_share():
+    islands = mos.plan_row([A, device("E", "S", "Z")], 500)
+    assert len(islands) == 1
+    assert [strip.net for strip in islands[0].strips] == ["D1", "S", "Z"]
+
+
+@pytest.mark.parametrize("kind, short, least", [("sg13_hv_nmos", 445, 450), ("sg13_hv_pmos", 395, 400)])
+def test_channel_length_limit(kind, short, least):
+    mos.check_size(kind, 1000, least)
+    with pytest.raises(mos.RowError, match="below"):
+        mos.check_size(kind, 1000, short)
+
+
+def test_contacts_fill_a_strip():
+    assert mos.contact_rows(300) == [150]
+    assert mos.contact_rows(2000) == [150 + 340 * k for k in range(6)]
+    with pytest.raises(mos.RowError):
+        mos.contact_rows(290)
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def test_netlist_totals_fingers_and_drops_dummies():
+    description = load(CASES / "good_mos.toml")
+    lines = [line for line in netlist(description, "test").splitlines() if line and not line.startswith("*")]
+    assert lines == [
+        ".subckt mos_pair D1 D2 G S VSSA VDDA VSUB",
+        "XMA D1 G S VSSA sg13_hv_nmos w=4u l=0.45u ng=2",
+        "XMB D2 G S VSSA sg13_hv_nmos w=4u l=0.45u ng=2",
+        ".ends mos_pair",
+    ]
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_committed_view_matches_build(cell):
+    description = load(ROOT / "cells" / f"{cell}.toml")
+    built = [line for line in netlist(description, "").splitlines() if not line.startswith("*")]
+    committed = [line for line in (ROOT / "cells" / f"{cell}.spice").read_text().splitlines()
+                 if not line.startswith("*")]
+    assert built == committed
+
+
+# ------------------------------------------------------------------------------
+# Cells
+# ------------------------------------------------------------------------------
+
+def shapes(canvas, name, purpose="drawing"):
+    return kdb.Region(canvas.cell.begin_shapes_rec(canvas.layout.find_layer(*layer(name, purpose))))
+
+
+@pytest.mark.parametrize("cell", CELLS)
+def test_cell_fingers_and_pins(cell):
+    description = load(ROOT / "cells" / f"{cell}.toml")
+    canvas = build_mos_cell(description)
+    gates = shapes(canvas, "GatPoly") & shapes(canvas, "Activ")
+    assert gates.count() == sum(grid.nrows * grid.ncols for grid in description.grids)
+
+    # every gate under thick oxide, and every port pinned once on Metal3
+    assert (gates - shapes(canvas, "ThickGateOx")).is_empty()
+    index = canvas.layout.find_layer(*layer("Metal3", "pin"))
+    pins = [text.text.string for text in canvas.cell.shapes(index).each(kdb.Shapes.STexts)]
+    assert sorted(pins) == sorted(description.ports)
+
+
+def test_isolated_pwell_sits_on_nbulay():
+    canvas = build_mos_cell(load(ROOT / "cells" / "hv_pair_nmos.toml"))
+    well = shapes(canvas, "NWell").merged()
+    assert well.count() == 1 and well[0].holes() == 1
+    hole = kdb.Region(kdb.Polygon(list(well[0].each_point_hole(0))))
+    assert (hole - shapes(canvas, "nBuLay")).is_empty()
+    assert (shapes(canvas, "GatPoly") - hole).is_empty()
+
+
+def test_pair_gates_mirror_each_other():
+    description = load(ROOT / "cells" / "hv_pair_nmos.toml")
+    canvas = build_mos_cell(description)
+    gates = shapes(canvas, "GatPoly") & shapes(canvas, "Activ")
+    xs = sorted(polygon.bbox().center().x for polygon in gates.each())
+    assert xs == sorted(-x for x in xs)
+
+
+def test_missing_well_ring_is_refused():
+    description = load(CASES / "good_mos.toml")
+    description.rings = description.rings[1:]
+    with pytest.raises(MosError, match="nwell ring"):
+        build_mos_cell(description)
+
+
+def test_body_off_the_well_net_is_refused():
+    description = load(CASES / "good_mos.toml")
+    description.devices["MA"].b = "VSUB"
+    with pytest.raises(MosError, match="body VSUB"):
+        build_mos_cell(description)
+
+
+def test_bus_order_must_name_every_net():
+    description = load(CASES / "good_mos.toml")
+    description.buses = ["VSSA", "D1", "S", "D2", "G", "VDDA"]
+    with pytest.raises(MosError, match="buses"):
+        build_mos_cell(description)
+
+
+def test_build_command_refuses_short_channel(tmp_path):
+    text = (CASES / "good_mos.toml").read_text().replace("l      = 0.45", "l      = 0.44")
+    path = tmp_path / "short.toml"
+    path.write_text(text)
+    done = subprocess.run([sys.executable, "-m", "alrune.compiler", "build", str(path),
+                           "--gds", str(tmp_path / "cell.gds"), "--netlist", str(tmp_path / "cell.spice")],
+                          capture_output=True, text=True, timeout=120)
+    assert done.returncode == 2
+    assert "Gat.a3" in done.stderr
+    assert not (tmp_path / "cell.gds").exists()
