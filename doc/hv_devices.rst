@@ -97,9 +97,9 @@ VSUB     Metal3     p+ substrate ring
 4. Figures
 ==========
 
-The figures below were taken on the layout of the commit that adds these
-cells, from ``signoff run signoff/mdac.toml`` (drc, lvs and pex),
-``make check-centroid`` and ``make check-rings``. Capacitances are from
+The figures below were taken on the layout of commit 67f4e6b, from
+``signoff run signoff/mdac.toml`` (drc, lvs and pex), ``make check-centroid``
+and ``make check-rings``. Capacitances are from
 Magic's extraction at the typical corner.
 
 .. list-table::
@@ -259,7 +259,7 @@ Both checks take the expected groups and rings from the description and fail
 on a missing or unreadable GDS.
 
 The planted faults and what the ring check printed in the fault run of
-``signoff run`` are listed below.
+``signoff run`` on the same commit are listed below.
 
 .. list-table::
    :header-rows: 1

@@ -378,6 +378,12 @@ def test_gate_outside_ring_fails(tmp_path):
         assert f"{name} holds 5 gates, 6 expected" in line
 
 
+def test_gate_outside_with_full_count_inside_fails(tmp_path):
+    drawing = draw(tmp_path / "nmos.gds", "ring_nmos", NMOS, gates=7, outside=1)
+    line = verdict(CASES / "nmos.toml", drawing.path)
+    assert line == "rings: FAIL 7 gates in the cell, 6 described"
+
+
 def test_extra_ring_fails(tmp_path):
     drawing = draw(tmp_path / "pmos.gds", "ring_pmos", PMOS)
     line = verdict(CASES / "ntap_only.toml", drawing.path)
@@ -409,7 +415,8 @@ def test_empty_layout_fails(tmp_path):
     line = verdict(CASES / "nmos.toml", tmp_path / "empty.gds")
     assert line == ("rings: FAIL ring 1 nwell VDDA not found, no NWell ring; "
                     "ring 1 p+ tap VSSA not found, its NWell ring is missing; "
-                    "ring 2 psub VSUB not found, no Activ AND pSD ring outside the NWell rings")
+                    "ring 2 psub VSUB not found, no Activ AND pSD ring outside the NWell rings; "
+                    "0 gates in the cell, 6 described")
 
 
 @pytest.mark.parametrize("kind", BAD_GDS)

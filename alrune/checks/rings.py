@@ -342,6 +342,12 @@ def _check(description, cell, result):
             result.errors.append(f"extra closed {name} ring at ({centre.x * cell.dbu:.3f}, "
                                  f"{centre.y * cell.dbu:.3f}) um")
 
+    # Counts inside the holes alone would pass a guarded gate moved out while
+    # a stray one stands inside.
+    described = sum(grid.nrows * grid.ncols for grid in description.grids)
+    if cell.gates.count() != described:
+        result.errors.append(f"{cell.gates.count()} gates in the cell, {described} described")
+
 
 # ------------------------------------------------------------------------------
 # Measurement
