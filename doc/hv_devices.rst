@@ -206,8 +206,8 @@ rule each one meets is named where one applies.
      - 2.00 um
      - n+ tap centred, NW.e on both sides
    * - nBuLay edge inside the outer NWell edge
-     - 1.00 um
-     - covers the hole and half of the NWell ring
+     - 0.50 um
+     - covers the hole and the n+ tap, 1.50 um of NWell over nBuLay
    * - pSD over a p+ tap
      - 0.03 um
      - pSD.c1

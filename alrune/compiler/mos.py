@@ -40,7 +40,7 @@ TAP_WIDTH      = 500
 RING_CLEAR     = 600     # core or well edge to the next ring
 WELL_MARGIN    = 600     # ring to the well edge around it
 NWELL_WIDTH    = 2000
-NBL_INSET      = 1000    # nBuLay edge inside the outer NWell edge
+NBL_INSET      = 500     # nBuLay edge inside the outer NWell edge, clear of the n+ tap
 PSD_OVER_TAP   = nm(rule("pSD.c1"))
 
 TGO_OVER       = max(nm(rule("TGO.a")), nm(rule("TGO.c")))
