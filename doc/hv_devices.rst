@@ -99,7 +99,8 @@ VSUB     Metal3     p+ substrate ring
 
 The figures below were taken on the layout of commit 67f4e6b, from
 ``signoff run signoff/mdac.toml`` (drc, lvs and pex), ``make check-centroid``
-and ``make check-rings``. Capacitances are from
+and ``make check-rings``, and the same values came out again on commit
+3148ee7, which moved the nBuLay edge. Capacitances are from
 Magic's extraction at the typical corner.
 
 .. list-table::

@@ -3,10 +3,11 @@
 # ==============================================================================
 # Grid rows are stacked bottom to top and centred on x = 0. Each row has its
 # gate tracks on Metal2 below the diffusion and its strip tracks on Metal2
-# above it, one track a net. Every net has a Metal3 bus right of the rows that
-# collects its tracks and runs down across the south sides of all rings to a
-# pin at the foot of the cell. A ring is tied where the bus of its net crosses
-# its south side. The rings follow the description from the inside out.
+# above it, one track a net, and every second row is drawn mirrored in y.
+# Every net has a Metal3 bus right of the rows that collects its tracks and
+# runs down across the south sides of all rings to a pin at the foot of the
+# cell. A ring is tied where the bus of its net crosses its south side. The
+# rings follow the description from the inside out.
 
 from alrune.devices import mos, ring as bands
 from alrune.devices.geometry import Canvas, nm
