@@ -16,7 +16,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds the process kits)
 endif
 
-.PHONY: all views check-centroid check-rings check-coupling cap-mismatch bench-tiler test signoff clean
+.PHONY: all views check-centroid check-rings check-coupling cap-mismatch hv-mismatch bench-tiler test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS)
@@ -70,6 +70,10 @@ SAMPLES ?= 40
 cap-mismatch: build/gds/cap_array.gds
 	signoff extract $(CONFIG) cap_array
 	$(PY) benches/cap_mismatch.py build/extracted/cap_array.spice --samples $(SAMPLES)
+
+hv-mismatch: build/gds/hv_pair_nmos.gds build/gds/hv_pair_pmos.gds build/gds/hv_mirror_nmos.gds build/gds/hv_mirror_pmos.gds
+	signoff extract $(CONFIG) hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos
+	$(PY) benches/hv_mismatch.py hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos --samples $(SAMPLES)
 
 # compile time of square grids, for reading only
 bench-tiler: $(VENV)/.installed

@@ -13,16 +13,15 @@ from pathlib import Path
 from alrune.compiler.description import DescriptionError, load
 from alrune.pdk import KitError, kit_root
 
+import ngspice_run
+from ngspice_run import BenchError
+
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "benches" / "cap_mismatch.sp"
 MODEL_DIR = ("libs.tech", "ngspice", "models")
 FIGURES   = ("c1p_f", "c2p_f", "c1n_f", "c2n_f")
 BUDGET    = 0.069
 AGREEMENT = (0.5, 2.0)
-
-
-class BenchError(Exception):
-    pass
 
 
 # ------------------------------------------------------------------------------
@@ -75,35 +74,21 @@ def unit_size(description):
 # Runs
 # ------------------------------------------------------------------------------
 
-def parse(text, where):
-    values = {}
-    for line in text.splitlines():
-        found = re.fullmatch(r"\s*(\w+)\s*=\s*(\S+)\s*", line)
-        if found and found[1] in FIGURES:
-            try:
-                values[found[1]] = float(found[2])
-            except ValueError:
-                raise BenchError(f"{where}: {found[1]} is not a number: {found[2]}") from None
-    missing = [name for name in FIGURES if name not in values]
-    if missing:
-        raise BenchError(f"{where}: ngspice printed no {', '.join(missing)}")
-    bad = [name for name in FIGURES if not values[name] > 0 or not math.isfinite(values[name])]
+def positive(values, where):
+    bad = [name for name in FIGURES if not values[name] > 0]
     if bad:
         raise BenchError(f"{where}: {', '.join(bad)} not a positive capacitance")
     return values
 
 
+def parse(text, where):
+    return positive(ngspice_run.parse(text, where, FIGURES), where)
+
+
 def run_sample(folder, netlist, corners, seed):
-    folder.mkdir(parents=True, exist_ok=True)
     deck = DECK.read_text().replace("{models}", str(corners)).replace("{netlist}", str(Path(netlist).resolve()))
     deck = deck.replace("{seed}", str(seed))
-    (folder / "deck.sp").write_text(deck)
-    (folder / ".spiceinit").write_text("set num_threads=1\n")
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=600)
-    (folder / f"seed{seed}.out").write_text(done.stdout + done.stderr)
-    if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.IGNORECASE | re.MULTILINE):
-        raise BenchError(f"ngspice failed for seed {seed}, see {folder / f'seed{seed}.out'}")
-    return parse(done.stdout, f"seed {seed}")
+    return positive(ngspice_run.run(Path(folder), f"seed{seed}", deck, FIGURES), f"seed {seed}")
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,8 @@
+* ==============================================================================
+* parameters.lib  sg13_hv_nmos mismatch coefficients unlike the kit's
+* ==============================================================================
+
+.param sg13g2_hv_nmos_delvto_mm  = 0.01
+.param sg13g2_hv_nmos_factuo_mm  = 0.002
+.param sg13g2_hv_nmos_dw_mm      = 5e-9
+.param sg13g2_hv_nmos_dl_mm      = 4e-9
