@@ -180,7 +180,98 @@ drains differ by at most 0.5 fF in every coupling. The gates differ by up to
 3.3 fF to the well net, because the G1 bus runs beside the well-net bus over
 the full height of the cell while G2 is the outermost device bus.
 
-5. Rings
+5. Matching
+===========
+
+The offset of each pair and the current ratio of each mirror were simulated
+under the kit's mismatch model (``mos_tt_mismatch``), with each sample a fixed
+ngspice seed, on the extracted netlist and on the schematic. A pair is biased
+by an ideal tail (520 uA for hv_pair_nmos, 400 uA for hv_pair_pmos) with its
+gates at 1.65 V and its drains held at 2.5 V (NMOS) or 0.8 V (PMOS), and its
+offset is the drain current difference over gm. A mirror takes 100 uA into
+its diode with both outputs held at 1.65 V. The figures are listed below,
+from ``make hv-mismatch SAMPLES=40`` (seeds 1 to 40) on commit 16a4013.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 16 15 15 15 15
+
+   * - Figure
+     - View
+     - Mean
+     - Sigma
+     - Hand sigma
+     - Sigma over hand
+   * - hv_pair_nmos offset (mV)
+     - extracted
+     - 0.110
+     - 0.998
+     - 1.014
+     - 0.98
+   * -
+     - schematic
+     - 0.395
+     - 1.769
+     - 2.372
+     - 0.75
+   * - hv_pair_pmos offset (mV)
+     - extracted
+     - 0.070
+     - 1.494
+     - 1.327
+     - 1.13
+   * -
+     - schematic
+     - -0.427
+     - 1.932
+     - 2.619
+     - 0.74
+   * - hv_mirror_nmos D2, D3 ratio error (%)
+     - extracted
+     - 1.365, 1.526
+     - 0.697, 0.704
+     - 0.717
+     - 0.97, 0.98
+   * -
+     - schematic
+     - 1.350, 1.394
+     - 0.559, 0.747
+     - 0.739
+     - 0.76, 1.01
+   * - hv_mirror_pmos D2, D3 ratio error (%)
+     - extracted
+     - 0.095, 0.044
+     - 0.272, 0.269
+     - 0.277
+     - 0.98, 0.97
+   * -
+     - schematic
+     - 0.085, 0.056
+     - 0.260, 0.316
+     - 0.339
+     - 0.77, 0.93
+
+The hand calculation adds four terms per device in quadrature and doubles
+the variance for two devices. The threshold and mobility terms follow the
+kit's coefficients over the square root of the device area (7 mV um and
+0.5 % um for sg13_hv_nmos, 4.5 mV um and 0.4 % um for sg13_hv_pmos). The
+kit also draws W and L of every instance with a 3 nm sigma, and these two
+terms are scaled by the current sensitivity to L and W, taken from a nominal
+run with one device's L or W scaled by 0.5 %. At L = 0.5 um that
+sensitivity is -4.25 for sg13_hv_nmos and -1.89 for sg13_hv_pmos, far above
+the -1 of a square law, because the threshold moves with L there. The
+extracted netlist has one instance per finger, so the length term averages
+over the fingers, while the schematic draws it once per device. This is why
+the schematic pair offsets are about twice the extracted ones, and the
+extracted netlist is the one to use for the offset budget of the OTA.
+
+The mean ratio error of about 1.4 % of hv_mirror_nmos is systematic. Its
+diode sits at 1.05 V while the outputs are held at 1.65 V, and the output
+conductance of a 2 um device carries the difference. A second run of the same
+bench with 300 seeds, on commit 43d4a6e with the bench files of 16a4013 not
+yet committed, gave every sigma within 0.91 to 1.07 times its hand value.
+
+6. Rings
 ========
 
 Every ring is drawn around the bounding box of the rows, their tracks and the
@@ -213,7 +304,7 @@ rule each one meets is named where one applies.
      - 0.03 um
      - pSD.c1
 
-6. Rows
+7. Rows
 =======
 
 The dimensions of a row come from the rule table under the rule names of the
@@ -246,7 +337,7 @@ the rows.
      - 0.80 um, 1.20 um
      - two vias of a tie side by side
 
-7. Checks
+8. Checks
 =========
 
 ``make check-centroid`` groups the gates of every pair and mirror by the net

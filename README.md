@@ -48,6 +48,7 @@ The targets below are used while designing.
 | `make check-rings`    | every guard ring closed layer by layer, contacted on every side, around its gates and tied to its supply, on the GDS |
 | `make check-coupling` | extracts `cap_array` and `cap_pair` and prints every summing-node coupling and the C1/C2 ratio per side |
 | `make cap-mismatch`   | Monte Carlo of the C1/C2 ratio of the extracted `cap_array` (`SAMPLES=40`) |
+| `make hv-mismatch`    | Monte Carlo of the pair offsets and mirror ratios of the extracted and schematic HV MOS cells against a hand calculation (`SAMPLES=40`) |
 | `make bench-tiler`    | compile time of square MIM grids of 6, 10, 16 and 24 sites a side  |
 | `make signoff`        | `signoff run signoff/mdac.toml` alone                              |
 
