@@ -60,11 +60,7 @@ def unit_size(description):
     except DescriptionError as error:
         raise BenchError(f"bad description {error}") from None
     areas = {device.w * device.l for device in cell.devices.values() if not device.dummy}
-    counts = {}
-    for grid in cell.grids:
-        for site in cell.sites(grid):
-            if not site.device.dummy:
-                counts[site.device.name] = counts.get(site.device.name, 0) + 1
+    counts = cell.fingers()
     if len(areas) != 1 or len(set(counts.values())) != 1:
         raise BenchError(f"{description}: capacitors differ in unit size or count")
     return areas.pop(), counts.popitem()[1]

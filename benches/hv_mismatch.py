@@ -142,11 +142,7 @@ def geometry(description, scaled):
         cell = load(description)
     except DescriptionError as error:
         raise BenchError(f"bad description {error}") from None
-    counts = {}
-    for grid in cell.grids:
-        for site in cell.sites(grid):
-            if not site.device.dummy:
-                counts[site.device.name] = counts.get(site.device.name, 0) + 1
+    counts = cell.fingers()
     if len(set(counts.values())) != 1:
         raise BenchError(f"{description}: devices differ in finger count")
     names = [name for name, device in cell.devices.items() if device.d == scaled and not device.dummy]

@@ -43,6 +43,17 @@ def top_labels(layout, top, layers, purposes):
     return found
 
 
+def label_nets(l2n, regions, labels):
+    """Label strings by net cluster id, and cluster ids by label string."""
+    names, holders = {}, {}
+    for name, point, string in labels:
+        net = l2n.probe_net(regions[name], point)
+        if net is not None and string:
+            names.setdefault(net.cluster_id, set()).add(string)
+            holders.setdefault(string, set()).add(net.cluster_id)
+    return names, holders
+
+
 def flat_region(layout, top, name):
     """Merged shapes of one layer over the whole cell, empty when the layer is absent."""
     index = layout.find_layer(*layer(name))

@@ -9,7 +9,7 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from alrune.checks import LOAD_ERRORS, command_line, flat_region, load_description, top_labels
+from alrune.checks import LOAD_ERRORS, command_line, flat_region, label_nets, load_description, top_labels
 from alrune.compiler import description as spec
 from alrune.devices.geometry import LayoutReadError, read_layout
 from alrune.pdk import KitError, layer
@@ -153,18 +153,8 @@ def _netlist(l2n, top, labels, regions, links):
     if circuit is None:
         raise CheckError(f"no netlist extracted for {top.name}")
 
-    # Net names
-    names = {}
-    for name, point, string in labels:
-        net = l2n.probe_net(regions[name], point)
-        if net is not None and string:
-            names.setdefault(net.cluster_id, set()).add(string)
-
     # A name on two separate nets would merge two groups into one
-    holders = {}
-    for net, strings in names.items():
-        for string in strings:
-            holders.setdefault(string, set()).add(net)
+    names, holders = label_nets(l2n, regions, labels)
     split = sorted(string for string, nets in holders.items() if len(nets) > 1)
     if split:
         raise CheckError("label on separate nets: " + ", ".join(split))

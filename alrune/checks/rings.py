@@ -7,7 +7,7 @@ from dataclasses import dataclass, field
 
 import klayout.db as kdb
 
-from alrune.checks import LOAD_ERRORS, command_line, flat_region, load_description, top_labels
+from alrune.checks import LOAD_ERRORS, command_line, flat_region, label_nets, load_description, top_labels
 from alrune.devices.geometry import LayoutReadError, read_layout
 from alrune.pdk import KitError, layer
 
@@ -141,13 +141,7 @@ class Cell:
             self.l2n.connect(self.metals[lower], self.metals[upper])
         self.l2n.extract_netlist()
 
-        self.names = {}
-        self.holders = {}
-        for name, point, string in labels:
-            net = self.l2n.probe_net(self.metals[name], point)
-            if net is not None and string:
-                self.names.setdefault(net.cluster_id, set()).add(string)
-                self.holders.setdefault(string, set()).add(net.cluster_id)
+        self.names, self.holders = label_nets(self.l2n, self.metals, labels)
 
     def ties(self, metal):
         """Label sets of the nets under each Metal1 piece."""

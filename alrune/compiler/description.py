@@ -137,6 +137,15 @@ class Description:
                 counts[net] = counts.get(net, 0) + 1
         return counts
 
+    def fingers(self):
+        """Units or fingers of every active device, dummies left out."""
+        counts = {}
+        for grid in self.grids:
+            for site in self.sites(grid):
+                if not site.device.dummy:
+                    counts[site.device.name] = counts.get(site.device.name, 0) + 1
+        return counts
+
     def guarded(self, ring):
         """Gate count inside a ring: every finger of its grids, dummies too."""
         return sum(self.grid(name).nrows * self.grid(name).ncols for name in ring.encloses)

@@ -9,14 +9,10 @@ def _um(value):
 
 def _mos_lines(description):
     """One device a name with its total W and finger count; dummies left out."""
-    fingers = {}
-    for grid in description.grids:
-        for site in description.sites(grid):
-            fingers[site.device.name] = fingers.get(site.device.name, 0) + 1
-
+    fingers = description.fingers()
     lines = []
     for name, device in description.devices.items():
-        if device.dummy or name not in fingers:
+        if name not in fingers:
             continue
         count = fingers[name]
         width = round(device.w * count, 6)
