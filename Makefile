@@ -16,7 +16,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds the process kits)
 endif
 
-.PHONY: all views check-centroid check-rings check-coupling cap-mismatch hv-mismatch bench-tiler test signoff clean
+.PHONY: all views check-centroid check-rings check-coupling cap-mismatch hv-mismatch bench-tiler gmid-tables ota-search sizing test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS)
@@ -78,6 +78,22 @@ hv-mismatch: build/gds/hv_pair_nmos.gds build/gds/hv_pair_pmos.gds build/gds/hv_
 # compile time of square grids, for reading only
 bench-tiler: $(VENV)/.installed
 	$(PY) benches/tiler.py --work build/bench-tiler
+
+# ------------------------------------------------------------------------------
+# Sizing study
+# ------------------------------------------------------------------------------
+
+WORKERS ?= 4
+
+# committed views: gm/Id tables, the length search, the study results and its report
+gmid-tables: $(VENV)/.installed
+	$(PY) -m alrune.design.gmid --folder build/gmid --workers $(WORKERS)
+
+ota-search: $(VENV)/.installed
+	$(PY) -m alrune.design.search --folder build/ota-search --workers $(WORKERS)
+
+sizing: $(VENV)/.installed
+	$(PY) -m alrune.design.study --folder build/sizing --workers $(WORKERS)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

@@ -4,7 +4,6 @@
 
 import argparse
 import math
-import re
 import statistics
 import subprocess
 import sys
@@ -13,8 +12,9 @@ from pathlib import Path
 from alrune.compiler.description import DescriptionError, load
 from alrune.pdk import KitError, kit_root
 
-import ngspice_run
-from ngspice_run import BenchError
+from alrune import spice
+from alrune.design.kit import cmim_coefficient
+from alrune.spice import BenchError
 
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "benches" / "cap_mismatch.sp"
@@ -39,18 +39,6 @@ def models():
         if not path.is_file():
             raise BenchError(f"model file not found: {path}")
     return corners, mismatch
-
-
-def area_coefficient(mismatch_lib):
-    """Relative sigma of a 1 um2 MIM, from the agauss term of cap_cmim."""
-    text = Path(mismatch_lib).read_text()
-    block = re.search(r"^\.subckt\s+cap_cmim\b(.*?)^\.ends\s+cap_cmim", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not block:
-        raise BenchError(f"{mismatch_lib}: no cap_cmim subcircuit")
-    found = re.search(r"agauss\(\s*1\s*,\s*([0-9.eE+-]+)\s*,", block[1])
-    if not found or "sqrt(l*w*1e12)" not in re.sub(r"\s", "", block[1]).lower():
-        raise BenchError(f"{mismatch_lib}: cap_cmim has no agauss term scaled by the root of its area")
-    return float(found[1])
 
 
 def unit_size(description):
@@ -78,13 +66,13 @@ def positive(values, where):
 
 
 def parse(text, where):
-    return positive(ngspice_run.parse(text, where, FIGURES), where)
+    return positive(spice.parse(text, where, FIGURES), where)
 
 
 def run_sample(folder, netlist, corners, seed):
     deck = DECK.read_text().replace("{models}", str(corners)).replace("{netlist}", str(Path(netlist).resolve()))
     deck = deck.replace("{seed}", str(seed))
-    return positive(ngspice_run.run(Path(folder), f"seed{seed}", deck, FIGURES), f"seed {seed}")
+    return positive(spice.run(Path(folder), f"seed{seed}", deck, FIGURES), f"seed {seed}")
 
 
 # ------------------------------------------------------------------------------
@@ -149,7 +137,7 @@ def main(argv=None):
             raise BenchError(f"extracted netlist not found: {args.netlist}")
         unit_area, units = unit_size(args.description)
         corners, mismatch = models()
-        coefficient = area_coefficient(mismatch)
+        coefficient = cmim_coefficient(mismatch)
         samples = [run_sample(Path(args.folder), args.netlist, corners, seed)
                    for seed in range(args.first_seed, args.first_seed + args.samples)]
         measured, hand = summarise(samples, coefficient, unit_area, units)

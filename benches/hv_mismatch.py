@@ -13,7 +13,8 @@ from pathlib import Path
 
 from alrune.compiler.description import DescriptionError, load
 from alrune.pdk import KitError, kit_root
-from ngspice_run import BenchError, parse, run
+from alrune.design.kit import mos_mismatch
+from alrune.spice import BenchError, parse, run
 
 ROOT      = Path(__file__).resolve().parents[1]
 BENCHES   = ROOT / "benches"
@@ -97,41 +98,6 @@ def models():
     return kit
 
 
-def coefficients(parameters, models, device):
-    """Mismatch coefficients of one device, once the model is seen to draw them per instance."""
-    prefix = device.lower().replace("sg13_", "sg13g2_", 1)
-    text = Path(models).read_text()
-    block = re.search(rf"^\.subckt\s+{device}\b[^\n]*\n(?:\+[^\n]*\n)*(.*?)^\.ends", text, re.IGNORECASE | re.MULTILINE | re.DOTALL)
-    if not block:
-        raise BenchError(f"{models}: no {device} subcircuit")
-    body = re.sub(r"\s", "", block[1]).lower()
-
-    # agauss(mean, sigma, 1) has sigma as its standard deviation
-    ones = r",\(mm_ok!=1\?0:1\)\)'"
-    terms = {
-        "delvto": (r"delvto=", rf"delvto='agauss\(0,{prefix}_delvto_mm/sqrt\(m\*l\*w\*1e12\){ones}"),
-        "factuo": (r"factuo=", rf"factuo='agauss\(1,{prefix}_factuo_mm/sqrt\(m\*l\*w\*1e12\){ones}"),
-        "w":      (r"\+w=",    rf"\+w='agauss\(w,{prefix}_dw_mm{ones}"),
-        "l":      (r"\+l=",    rf"\+l='agauss\(l,{prefix}_dl_mm{ones}"),
-    }
-    for name, (assignment, term) in terms.items():
-        count = len(re.findall(term, body))
-        if count == 0 or count != len(re.findall(assignment, body)):
-            raise BenchError(f"{models}: {device} does not draw {name} by the agauss term of the hand calculation")
-
-    text = Path(parameters).read_text()
-    values = {}
-    for name in ("delvto", "factuo", "dl", "dw"):
-        found = re.search(rf"^\s*\.param\s+{prefix}_{name}_mm\s*=\s*(\S+)\s*$", text, re.IGNORECASE | re.MULTILINE)
-        if not found:
-            raise BenchError(f"{parameters}: no {prefix}_{name}_mm")
-        try:
-            values[name] = float(found[1])
-        except ValueError:
-            raise BenchError(f"{parameters}: {prefix}_{name}_mm is not a number: {found[1]}") from None
-    return values
-
-
 # ------------------------------------------------------------------------------
 # Cells
 # ------------------------------------------------------------------------------
@@ -177,7 +143,7 @@ def prepare(cell, extracted, schematic, kit):
         "scale":  1 + SHIFT,
         **bias,
     }
-    return Setup(cell, deck, shape, coefficients(kit.parameters, kit.models, shape.device), netlists, fields)
+    return Setup(cell, deck, shape, mos_mismatch(shape.device, kit.parameters, kit.models), netlists, fields)
 
 
 # ------------------------------------------------------------------------------

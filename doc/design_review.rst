@@ -25,8 +25,11 @@ a second review, and a third table the faults D1 and D2 of a third review.
 
 Of the stage, only the C1/C2 MIM array (cell ``cap_array``), its reference
 cell ``cap_pair``, the HV MOS pairs and mirrors with their guard rings, the
-centroid and ring checks and the summing-node coupling measurement are built,
-so most rows are still open. The findings R1 to R10
+centroid and ring checks, the summing-node coupling measurement and the
+sizing study (doc/sizing.rst, made by ``make sizing``) are built, so most rows
+are still open. Figures quoted from the sizing study are estimates from its
+half circuit and budgets, and a row they concern stays open until its
+testbench runs on the extracted stage. The findings R1 to R10
 and their coverage today are listed in the table below.
 
 .. list-table::
@@ -56,8 +59,11 @@ and their coverage today are listed in the table below.
      - Input devices run at 220 uA and PMOS sources at 550 uA (1.25 times the
        tail). Tau is budgeted at 1.9 ns with wcs capacitors, for a settling
        total of 19.4 ns (Alrune Architecture, sections 7.2 and 7.6).
-     - Open, issue to come. The settling row at ss_hot and the budget table
-       of the sizing study will cover it.
+     - Open until the settling testbench runs. The sizing study's budget
+       table (doc/sizing.rst, section 6) now sets the sizes of the resized
+       plan: 260 uA per input device, PMOS sources at 650 uA (1.25 times the
+       520 uA tail, checked by the study's budget check), tau of 1.35 ns with
+       wcs capacitors and 17.14 ns in total at ss_hot, a margin of 2.86 ns.
    * - R3
      - Both summing nodes are held at VCM in PHI1, which leaves the OTA open
        loop. An offset of 0.34 mV times a gain of 7000 rails the outputs in
@@ -78,8 +84,10 @@ and their coverage today are listed in the table below.
        capacitor and top-plate switch) scaled by one factor. It is frozen at
        the same PHI1E edge and compared at the start of PHI2 (Alrune
        Architecture, section 7.4).
-     - Open, issue to come. The rc_match row, with each time constant read
-       at its held node, will cover it.
+     - Open until the sampling testbench runs. The sizing study (section 11)
+       scales the replica by k = 1/8 and gives 150.5 ps for the MDAC network
+       and 152.0 ps for the replica at ss_hot, both with the top-plate switch,
+       a mismatch of 1.0 % from the wiring allowance on the bottom plates.
    * - R5
      - The residue_gain_mc row takes the sigma of 40 samples, whose 95th
        percentile is 1.18 times the true sigma, while the old allocation
@@ -90,9 +98,12 @@ and their coverage today are listed in the table below.
        0.5 V swing at all corners. The gain-boosted OTA is brought forward if
        the sizing study shows that the folded cascode falls short (Alrune
        Architecture, section 7.1).
-     - Open, issue to come. The budget table of the sizing study, the
-       ota_dc_gain figure at all corners and the residue_gain_corners and
-       residue_gain_mc rows will cover it. The capacitor term alone is
+     - Open until the loop-gain and residue testbenches run. The sizing
+       study's verdict (section 5) is that the folded cascode reaches 81 dB at
+       a 0.5 V swing at all three corners within the current budget, with only
+       0.07 dB to spare at ss_hot (81.07 dB, lowest single half 80.53 dB), on a
+       half circuit with ideal bias. Its region budget (section 9) puts the
+       outer-region slope at 1.99810 at ss_hot, 0.095 % from 2. The capacitor term alone is
        simulated on the extracted ``cap_array`` by ``make cap-mismatch``
        (tests/test_cap_mismatch.py), at 0.049 % for 3 sigma of the gain over
        40 samples against the 0.069 % allowed.
@@ -157,9 +168,14 @@ and their coverage today are listed in the table below.
        conversions, the residue levels share one transient and the THD record
        has 64 points. Each testbench has a minutes limit, and the simulation
        budget is about 2,000 cycles (Alrune Architecture, sections 8 and 11).
-     - Open, issue to come. CI timed on 2 cores (taskset) and the seconds per
-       cycle printed by each testbench will cover it. The CI run is to be
-       held within 60 minutes on 2 cores, but no testbench exists yet.
+     - Open, and at risk. CI timed on 2 cores (taskset) and the seconds per
+       cycle printed by each testbench will cover it. The sizing study
+       (section 12) timed small transients of the kit's HV devices and
+       estimates the 2,000-cycle budget at more than ten times the 60-minute
+       limit when the extracted stage holds one device per finger (about 680
+       devices), and near the limit with parallel fingers merged into about 60
+       devices. The stage testbenches must therefore run on merged devices or
+       far fewer cycles.
    * - R10
      - A plain 40 um NMOS measures 881 ohm at 2.15 V at ss_hot. The C1 and C2
        bottom plates must go to different nodes in PHI2, and one shared
@@ -168,8 +184,11 @@ and their coverage today are listed in the table below.
      - Each capacitor (C1P, C2P, C1N, C2N) has a bootstrapped switch of its
        own, and each comparator replica has a scaled one (Alrune
        Architecture, section 7.5).
-     - Open, issue to come. LVS of the stage and the sampling testbench will
-       cover it. The MOS rows that the switches will be drawn from exist, and
+     - Open until the switch cell and the sampling testbench exist. The
+       sizing study (section 11) sizes one bootstrapped switch per capacitor
+       at 35.9/0.45 um for 50 ohm at 2.15 V at ss_hot, with a 0.81 pF boost
+       capacitor, and LVS of the stage and the sampling testbench will cover
+       it. The MOS rows that the switches will be drawn from exist, and
        LVS of ``signoff run`` matches their devices by total W and L in the
        cells ``hv_pair_nmos``, ``hv_pair_pmos``, ``hv_mirror_nmos`` and
        ``hv_mirror_pmos``.
@@ -204,7 +223,12 @@ below.
      - The psrr testbench runs with fixed 3-sigma mismatch in the OTA input
        pair, sources, sinks and capacitors, in both signs, and reports the
        lowest PSRR.
-     - Not built yet (psrr testbench).
+     - Not built yet (psrr testbench). The sizing study (section 8) estimates
+       the lowest PSRR over every sign of the 3-sigma terms at 68.1 dB at
+       ss_hot, set by the tail's answer to the common current split by the
+       mismatched input pair, with every PMOS bias line from VDDA and
+       decoupled to VDDA. The same source term with the gates decoupled to
+       VSSA gives about 52 dB.
    * - S2
      - No testbench measures the output common mode or the stability of the
        CMFB loop, and mismatch runs only at tt. An underdamped CMFB loop at
@@ -214,7 +238,10 @@ below.
      - The settling testbench applies a common-mode disturbance at all
        corners and fails when the output common mode rings, or ends PHI2
        outside a band around 1.65 V that the testbench states.
-     - Not built yet (settling testbench).
+     - Not built yet (settling testbench). The sizing study (section 7)
+       estimates the common-mode loop, with the CMFB on the tail gate, at
+       about 63 dB of loop gain, 31 to 39 MHz of unity-gain frequency and
+       83 degrees of phase margin at every corner.
    * - S3
      - The settling load is reset in PHI1, whereas a real next stage arrives
        charged for the previous residue. For a step from a -1 V to a +1 V
@@ -226,7 +253,11 @@ below.
      - The settling testbench connects the 1 pF next-stage load only in PHI2,
        precharged to the opposite full-scale residue, and the slewing budget
        includes the extra charge per side.
-     - Not built yet (settling testbench).
+     - Not built yet (settling testbench). The sizing study (section 6)
+       budgets the precharged stage-2 load of 1 pF per side at 2.12 ns at
+       ss_hot within the 17.14 ns total. With the input pair width divided by
+       4 the budget reaches 20.39 ns at ss_hot and stays under 20 ns at tt and
+       ff_cold, so ota_input_shrunk can be caught at ss_hot only.
    * - S4
      - The residue testbench turns three region slopes into one gain by no
        stated rule. A centre slope of 1.9995 with outer slopes of 1.9975
@@ -235,7 +266,9 @@ below.
      - High
      - ``residue.gain`` is the region slope furthest from 2, the input levels
        reach both ends of each region, and all three slopes are printed.
-     - Not built yet (residue testbench).
+     - Not built yet (residue testbench). The sizing study picks the region
+       slope furthest from 2 with the same rule (``stage1.furthest_from_two``,
+       tested with unequal slopes in both orders in tests/test_stage1.py).
 
 4. Faults of the Third Review
 =============================

@@ -38,12 +38,12 @@ def test_parse_refuses_bad_output(text, words):
 
 
 def test_area_coefficient_is_read_from_the_library():
-    assert bench.area_coefficient(CASES / "scaled_mismatch.lib") == 0.02
+    assert bench.cmim_coefficient(CASES / "scaled_mismatch.lib") == 0.02
 
 
 def test_library_without_area_term_fails():
     with pytest.raises(bench.BenchError, match="root of its area"):
-        bench.area_coefficient(CASES / "no_area_term.lib")
+        bench.cmim_coefficient(CASES / "no_area_term.lib")
 
 
 def test_missing_kit_fails(monkeypatch, tmp_path):

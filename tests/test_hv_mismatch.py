@@ -52,18 +52,18 @@ def test_parse_refuses_bad_output(text, words):
 
 
 def test_coefficients_are_read_from_the_library():
-    values = bench.coefficients(CASES / "parameters.lib", CASES / "drawn_mismatch.lib", "sg13_hv_nmos")
+    values = bench.mos_mismatch("sg13_hv_nmos", CASES / "parameters.lib", CASES / "drawn_mismatch.lib")
     assert values == {"delvto": 0.01, "factuo": 0.002, "dl": 4e-9, "dw": 5e-9}
 
 
 def test_library_without_mismatch_term_fails():
     with pytest.raises(bench.BenchError, match="does not draw delvto"):
-        bench.coefficients(CASES / "parameters.lib", CASES / "no_mismatch_term.lib", "sg13_hv_nmos")
+        bench.mos_mismatch("sg13_hv_nmos", CASES / "parameters.lib", CASES / "no_mismatch_term.lib")
 
 
 def test_library_without_coefficient_fails():
     with pytest.raises(bench.BenchError, match="no sg13g2_hv_nmos_dl_mm"):
-        bench.coefficients(CASES / "no_length_parameter.lib", CASES / "drawn_mismatch.lib", "sg13_hv_nmos")
+        bench.mos_mismatch("sg13_hv_nmos", CASES / "no_length_parameter.lib", CASES / "drawn_mismatch.lib")
 
 
 def test_missing_kit_fails(monkeypatch, tmp_path):

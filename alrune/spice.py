@@ -1,5 +1,5 @@
 # ==============================================================================
-# ngspice_run.py  Batch ngspice runs and their printed figures
+# spice.py  Batch ngspice runs and their printed figures
 # ==============================================================================
 
 import math
@@ -35,8 +35,11 @@ def run(folder, name, deck, names, osdi=(), timeout=600):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
     (folder / ".spiceinit").write_text("set num_threads=1\n" + "".join(f"osdi {path}\n" for path in osdi))
-    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                          timeout=timeout)
+    try:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
+                              timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"ngspice ran past {timeout} s on {folder / name}.sp") from None
     log = folder / f"{name}.out"
     log.write_text(done.stdout + done.stderr)
     if done.returncode != 0 or re.search(r"^\s*error", done.stdout + done.stderr, re.IGNORECASE | re.MULTILINE):

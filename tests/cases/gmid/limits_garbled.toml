@@ -1,0 +1,7 @@
+# ==============================================================================
+# limits_garbled.toml  Corner table with an unclosed header
+# ==============================================================================
+
+[[corner]
+name    = "tt"
+process = "tt"

@@ -1,0 +1,10 @@
+* ==============================================================================
+* no_subckt.lib  mismatch library that defines no cap_cmim
+* ==============================================================================
+
+.subckt cap_rfcmim PLUS MINUS
+.param l=7u
+.param w=7u
+.param cap_carea_mm='agauss(1, 0.01, 1)'
+C1 PLUS MINUS 1p scale='(1+(cap_carea_mm-1)/sqrt(l*w*1e12))'
+.ends cap_rfcmim

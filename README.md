@@ -50,6 +50,9 @@ The targets below are used while designing.
 | `make cap-mismatch`   | Monte Carlo of the C1/C2 ratio of the extracted `cap_array` (`SAMPLES=40`) |
 | `make hv-mismatch`    | Monte Carlo of the pair offsets and mirror ratios of the extracted and schematic HV MOS cells against a hand calculation (`SAMPLES=40`) |
 | `make bench-tiler`    | compile time of square MIM grids of 6, 10, 16 and 24 sites a side  |
+| `make gmid-tables`    | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner into the committed gm/Id tables `alrune/design/tables/*.csv` |
+| `make ota-search`     | half-circuit gain of every grid point of the OTA lengths at ss_hot, committed as `alrune/design/ota_search.csv` |
+| `make sizing`         | the stage-1 sizing study: writes `alrune/design/stage1.json` and `doc/sizing.rst` from the tables and the kit's models |
 | `make signoff`        | `signoff run signoff/mdac.toml` alone                              |
 
 ## 4. Layout
@@ -62,8 +65,9 @@ The folders are arranged by what they produce.
 | `alrune/devices`  | cap_cmim unit, MOS finger rows, ring bands and shape helpers             |
 | `alrune/compiler` | description reader, MIM tiler, MOS cell builder, netlister, build command, layout fingerprints |
 | `alrune/checks`   | centroid coincidence, guard rings and summing-node coupling              |
+| `alrune/design`   | kit corners and coefficients, gm/Id tables, stage scaling, half-circuit sizing, settling, loop, PSRR and budget study, simulation time estimate |
 | `cells`           | placement descriptions and committed netlist views                       |
 | `signoff`         | sign-off configuration, locked limits, open items                        |
-| `benches`         | ngspice decks and their runners, the tiler benchmark                     |
+| `benches`         | ngspice decks and their runners, the tiler benchmark (the batch runner itself is `alrune/spice.py`) |
 | `tests`           | pytest, with `cases/`, `fixtures/` and `faults/`                         |
-| `doc`             | design review table, datasheets of `cap_array` and of the HV MOS cells   |
+| `doc`             | design review table, datasheets of `cap_array` and of the HV MOS cells, sizing report |
