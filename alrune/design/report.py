@@ -377,12 +377,19 @@ def render(results):
                 for label, estimate in (("per finger", per_finger), ("merged", merged))]
         parts.append(table(("Netlist", "Devices", "s per cycle", "CPU (min)", "Wall on 2 cores (min)",
                             "Margin to 60 min", "Cycles in 30 CPU min"), rows))
-        fits = per_finger["wall_minutes"] <= 60
-        parts.append(
-            ("The per-finger netlist fits the 60-minute limit on 2 cores.\n" if fits else
-             "Verdict on R9: with one device per finger the 2,000-cycle budget does not fit 60 minutes on 2 cores. "
-             "It fits when parallel fingers are merged into one device each, or when the cycle count is cut to the "
-             "figure in the last column.\n"))
+        if per_finger["wall_minutes"] <= 60:
+            parts.append("Verdict on R9: the per-finger netlist fits the 60-minute limit on 2 cores.\n")
+        elif merged["wall_minutes"] <= 60:
+            parts.append(
+                "Verdict on R9: with one device per finger the 2,000-cycle budget does not fit 60 minutes on 2 cores. "
+                "It fits when parallel fingers are merged into one device each, or when the cycle count is cut to the "
+                "figure in the last column.\n")
+        else:
+            parts.append(
+                "Verdict on R9: the 2,000-cycle budget does not fit 60 minutes on 2 cores, with one device per finger "
+                "or merged. The cycle count must be cut to the figure in the last column, or the testbenches must "
+                "run on fewer devices. These times were measured on a shared machine and vary by about a quarter "
+                "between runs.\n")
     else:
         parts.append("The simulation time was not measured in this run (--no-timing).\n")
 
