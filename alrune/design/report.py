@@ -116,15 +116,18 @@ def render(results):
         f"takes a share of 0.69 of it, at 3 sigma times the 40-sample factor 1.18, with the cmim coefficient "
         f"{typical['coefficient'] * 100:g} %/sqrt(um2) read from the kit's capacitor mismatch library. kT/C "
         "noise is sqrt(2kT/C) per side pair and is referred to the ADC input through the gain of the stages "
-        "ahead. Stages scale by 2 down to a floor of 0.1 pF per side. Capacitances are per side.\n")
+        "ahead. The input-referred budget of stage 1 is its 70 uV share of the noise row, and each later stage "
+        "k gets that share times sqrt(2^(k-1)) / 2^(k-1). Stages scale by 2 down to a "
+        "floor of 0.1 pF per side. Capacitances are per side.\n")
     rows = []
     for stage in typical["stages"]:
         rows.append((stage["stage"], f(stage["tolerance_pct"], 3), f(stage["mismatch_farad"] * 1e12, 3),
                      f(stage["ktc_farad"] * 1e12, 3), f(stage["chosen_farad"] * 1e12, 3), f(stage["mismatch_pct"], 4),
                      f(stage["mismatch_budget_pct"], 4), f(stage["noise_uv"], 1), f(stage["input_noise_uv"], 1),
-                     f(stage["cumulative_uv"], 1)))
+                     f(stage["noise_budget_uv"], 1), f(stage["cumulative_uv"], 1)))
     parts.append(table(("Stage", "Tolerance (%)", "C mismatch (pF)", "C kT/C (pF)", "C chosen (pF)",
-                        "Mismatch 3s (%)", "Share (%)", "kT/C (uV)", "At input (uV)", "Cumulative (uV)"), rows))
+                        "Mismatch 3s (%)", "Share (%)", "kT/C (uV)", "At input (uV)", "Input budget (uV)",
+                        "Cumulative (uV)"), rows))
     parts.append(
         f"The sampling noise of all stages adds to {typical['sampling_uv']:.1f} uV at the ADC input, against "
         f"{typical['quantization_uv']:.0f} uV of 10-bit quantization noise. Stage 1 is set by mismatch, and "
@@ -331,6 +334,14 @@ def render(results):
                      f(current["clocks_ma"], 3), f(current["total_ma"], 3), f(2 - current["total_ma"], 3)))
     parts.append(table(("Corner", "OTA (mA)", "Bias (mA)", "Comparators (mA)", "Clocks and boost (mA)",
                         "Total (mA)", "Margin to 2 mA"), rows))
+    parts.append("The clocks and boost share is made up of the switches below, each with its buffer.\n")
+    labels = {"capacitor_switch": "Bootstrapped, one per capacitor", "replica_switch": "Bootstrapped, comparator replica",
+              "plain_switch": "Plain, top-plate size"}
+    rows = []
+    for kind, label in labels.items():
+        count = results["currents"][corners[0]]["switches_ua"][kind]["count"]
+        rows.append([label, count] + [f(results["currents"][name]["switches_ua"][kind]["each_ua"], 1) for name in corners])
+    parts.append(table(("Switch", "Count") + tuple(f"Mean each {name} (uA)" for name in corners), rows))
 
     # ------------------------------------------------------------------
     parts.append(heading(11, "Sampling Switches"))

@@ -240,18 +240,24 @@ def sampling_switches(folder, entry, widths=None, capacitor=1e-12):
                     tau_mdac * 1e12, tau_replica * 1e12, 100 * abs(tau_replica / tau_mdac - 1))
 
 
-def clock_current_ma(switches, vdd):
-    """Mean current of the bootstrapped switches and clock buffers at the sample rate.
+def clock_parts(switches, vdd):
+    """Count and mean current in uA of each kind of clocked switch at the sample rate.
 
     Every cycle the boost capacitor hands the main gate its charge and is refilled from VDDA,
     the buffers switch the internal devices, and the buffers load themselves.
     """
-    # four capacitor switches and four replica switches of 2k width
-    boosted = 4 + 4 * 2 * REPLICA_SCALE
-    per_switch = switches.main_gate_f * (1 + INTERNAL_SHARE)
+    each = FREQUENCY * vdd * (1 + BUFFER_SHARE) * 1e6
+    boosted = each * switches.main_gate_f * (1 + INTERNAL_SHARE)
     top_gate = switches.main_gate_f * switches.top_w_um / switches.main_w_um
-    charge = boosted * per_switch + PLAIN_SWITCHES * top_gate
-    return FREQUENCY * vdd * charge * (1 + BUFFER_SHARE) * 1e3
+    return {
+        "capacitor_switch": (4, boosted),
+        "replica_switch":   (4, boosted * 2 * REPLICA_SCALE),
+        "plain_switch":     (PLAIN_SWITCHES, each * top_gate),
+    }
+
+
+def clock_current_ma(switches, vdd):
+    return sum(count * current for count, current in clock_parts(switches, vdd).values()) / 1e3
 
 
 # ------------------------------------------------------------------------------

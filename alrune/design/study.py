@@ -96,6 +96,8 @@ def run(folder, workers=4, timing=True):
                  "comparators_ma": stage1.COMPARATORS_UA / 1e3,
                  "clocks_ma": stage1.clock_current_ma(switch, entry.vdd)}
         parts["total_ma"] = sum(parts.values())
+        parts["switches_ua"] = {kind: {"count": count, "each_ua": each}
+                                for kind, (count, each) in stage1.clock_parts(switch, entry.vdd).items()}
         currents[entry.name] = parts
 
     figures = {}
