@@ -9,16 +9,13 @@ import subprocess
 import sys
 from pathlib import Path
 
-from alrune.compiler.description import DescriptionError, load
-from alrune.pdk import KitError, kit_root
-
 from alrune import spice
-from alrune.design.kit import cmim_coefficient
+from alrune.design.kit import cmim_coefficient, model_folder
+from alrune.design.scaling import unit_size
 from alrune.spice import BenchError
 
 ROOT      = Path(__file__).resolve().parents[1]
 DECK      = ROOT / "benches" / "cap_mismatch.sp"
-MODEL_DIR = ("libs.tech", "ngspice", "models")
 FIGURES   = ("c1p_f", "c2p_f", "c1n_f", "c2n_f")
 BUDGET    = 0.069
 AGREEMENT = (0.5, 2.0)
@@ -29,29 +26,13 @@ AGREEMENT = (0.5, 2.0)
 # ------------------------------------------------------------------------------
 
 def models():
-    try:
-        folder = kit_root().joinpath(*MODEL_DIR)
-    except KitError as error:
-        raise BenchError(str(error)) from None
+    folder = model_folder()
     corners = folder / "cornerCAP.lib"
     mismatch = folder / "capacitors_mod_mismatch.lib"
     for path in (corners, mismatch):
         if not path.is_file():
             raise BenchError(f"model file not found: {path}")
     return corners, mismatch
-
-
-def unit_size(description):
-    """Unit area in um2 and units per capacitor, which must be alike for all."""
-    try:
-        cell = load(description)
-    except DescriptionError as error:
-        raise BenchError(f"bad description {error}") from None
-    areas = {device.w * device.l for device in cell.devices.values() if not device.dummy}
-    counts = cell.fingers()
-    if len(areas) != 1 or len(set(counts.values())) != 1:
-        raise BenchError(f"{description}: capacitors differ in unit size or count")
-    return areas.pop(), counts.popitem()[1]
 
 
 # ------------------------------------------------------------------------------

@@ -12,15 +12,11 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from alrune.compiler.description import DescriptionError, load
-from alrune.pdk import KitError, kit_root
-from alrune.design.kit import mos_mismatch
+from alrune.design.kit import MOS_LIB, MOS_MISMATCH_LIB, MOS_MISMATCH_MODELS, model_folder, mos_mismatch, osdi_files
 from alrune.spice import BenchError, parse, run
 
 ROOT      = Path(__file__).resolve().parents[1]
 BENCHES   = ROOT / "benches"
-MODEL_DIR = ("libs.tech", "ngspice", "models")
-OSDI_DIR  = ("libs.tech", "ngspice", "osdi")
-OSDI      = ("psp103.osdi", "psp103_nqs.osdi")
 SHIFT     = 0.005
 TIMEOUT   = 120
 AGREEMENT = (0.5, 2.0)
@@ -85,14 +81,9 @@ class Setup:
 # ------------------------------------------------------------------------------
 
 def models():
-    try:
-        root = kit_root()
-    except KitError as error:
-        raise BenchError(str(error)) from None
-    folder = root.joinpath(*MODEL_DIR)
-    kit = Kit(folder / "cornerMOShv.lib", folder / "sg13g2_moshv_mismatch.lib",
-              folder / "sg13g2_moshv_mod_mismatch.lib", [root.joinpath(*OSDI_DIR, name) for name in OSDI])
-    for path in (kit.corners, kit.parameters, kit.models, *kit.osdi):
+    folder = model_folder()
+    kit = Kit(folder / MOS_LIB, folder / MOS_MISMATCH_LIB, folder / MOS_MISMATCH_MODELS, osdi_files())
+    for path in (kit.corners, kit.parameters, kit.models):
         if not path.is_file():
             raise BenchError(f"model file not found: {path}")
     return kit
