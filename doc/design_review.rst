@@ -27,9 +27,10 @@ Of the stage, only the C1/C2 MIM array (cell ``cap_array``), its reference
 cell ``cap_pair``, the HV MOS pairs and mirrors with their guard rings, the
 centroid and ring checks, the summing-node coupling measurement and the
 sizing study (doc/sizing.rst, made by ``make sizing``) are built, so most rows
-are still open. Figures quoted from the sizing study are estimates from its
-half circuit and budgets, and a row they concern stays open until its
-testbench runs on the extracted stage. The findings R1 to R10
+are still open. Figures quoted from the sizing study come from its run of
+``make sizing`` on commit e640d5e, recorded in doc/sizing.rst. They are
+estimates from its half circuit and budgets, and a row they concern stays open
+until its testbench runs on the extracted stage. The findings R1 to R10
 and their coverage today are listed in the table below.
 
 .. list-table::
@@ -173,8 +174,7 @@ and their coverage today are listed in the table below.
        (section 12) timed small transients of the kit's HV devices and
        estimates the 2,000-cycle budget at more than ten times the 60-minute
        limit when the extracted stage holds one device per finger (about 680
-       devices), and at about the limit (67 minutes in the run of
-       doc/sizing.rst) even with parallel fingers merged into about 60
+       devices), and at about the limit (67 minutes in the run on e640d5e) even with parallel fingers merged into about 60
        devices. The stage testbenches must therefore run on merged devices and
        fewer cycles than the plan's 2,000.
    * - R10
