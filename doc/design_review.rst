@@ -174,9 +174,10 @@ and their coverage today are listed in the table below.
        (section 12) timed small transients of the kit's HV devices and
        estimates the 2,000-cycle budget at more than ten times the 60-minute
        limit when the extracted stage holds one device per finger (about 680
-       devices), and at about the limit (67 minutes in the run on e640d5e) even with parallel fingers merged into about 60
-       devices. The stage testbenches must therefore run on merged devices and
-       fewer cycles than the plan's 2,000.
+       devices), and at about the limit (67 minutes in the run on e640d5e)
+       even with parallel fingers merged into about 60 devices. The stage
+       testbenches must therefore run on merged devices and fewer cycles
+       than the plan's 2,000.
    * - R10
      - A plain 40 um NMOS measures 881 ohm at 2.15 V at ss_hot. The C1 and C2
        bottom plates must go to different nodes in PHI2, and one shared
