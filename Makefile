@@ -2,15 +2,18 @@
 # Makefile  Build, check and sign off the Alrune cells
 # ==============================================================================
 
-PYTHON  ?= python3
-VENV    := .venv
-PY      := $(VENV)/bin/python
-SOURCES := $(shell find alrune -name '*.py')
-CELLS   := $(basename $(notdir $(wildcard cells/*.toml)))
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
-CONFIG  := signoff/mdac.toml
-MATCHED := cap_array hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos
-RINGED  := hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos
+PYTHON   ?= python3
+VENV     := .venv
+PY       := $(VENV)/bin/python
+SOURCES  := $(shell find alrune -name '*.py')
+CELLS    := $(basename $(notdir $(wildcard cells/*.toml)))
+BLOCKS   := $(basename $(notdir $(shell grep -l '^\[\[instance\]\]' /dev/null $(wildcard cells/*.toml))))
+GRIDS    := $(filter-out $(BLOCKS),$(CELLS))
+LAYOUTS  := $(GRIDS:%=build/gds/%.gds)
+NETLISTS := $(CELLS:%=build/netlist/%.spice)
+CONFIG   := signoff/mdac.toml
+MATCHED  := cap_array hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos
+RINGED   := hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds the process kits)
@@ -19,7 +22,7 @@ endif
 .PHONY: all views check-centroid check-rings check-coupling cap-mismatch hv-mismatch bench-tiler gmid-tables ota-search sizing test signoff clean
 .DELETE_ON_ERROR:
 
-all: $(LAYOUTS)
+all: $(LAYOUTS) $(NETLISTS)
 
 # ------------------------------------------------------------------------------
 # Environment
@@ -38,9 +41,13 @@ $(VENV)/.installed: pyproject.toml
 build/gds/%.gds build/netlist/%.spice: cells/%.toml $(SOURCES) $(VENV)/.installed
 	$(PY) -m alrune.compiler build $< --gds build/gds/$*.gds --netlist build/netlist/$*.spice
 
+# a block has no layout yet, and its netlist reads the descriptions of its cells
+$(BLOCKS:%=build/netlist/%.spice): build/netlist/%.spice: cells/%.toml $(wildcard cells/*.toml) $(SOURCES) $(VENV)/.installed
+	$(PY) -m alrune.compiler build $< --netlist $@
+
 # committed netlist views, held equal to the built ones by signoff's rebuilt check
-views: $(LAYOUTS)
-	cp $(CELLS:%=build/netlist/%.spice) cells/
+views: $(LAYOUTS) $(NETLISTS)
+	cp $(NETLISTS) cells/
 
 # ------------------------------------------------------------------------------
 # Layout checks
@@ -99,11 +106,11 @@ sizing: $(VENV)/.installed
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: $(LAYOUTS)
+test: $(LAYOUTS) $(NETLISTS)
 	$(PY) -m pytest -q
 	signoff run $(CONFIG)
 
-signoff: $(LAYOUTS)
+signoff: $(LAYOUTS) $(NETLISTS)
 	signoff run $(CONFIG)
 
 clean:

@@ -16,6 +16,7 @@ from alrune.pdk import layer
 ROOT  = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "description"
 ARRAY = ROOT / "cells" / "cap_array.toml"
+BLOCK = ROOT / "tests" / "cases" / "block" / "good_block.toml"
 
 
 def run(*args, cwd=ROOT):
@@ -46,6 +47,21 @@ def test_bad_description_writes_nothing(tmp_path):
     assert list(tmp_path.iterdir()) == []
 
 
+def test_grid_cell_needs_gds(tmp_path):
+    spice = tmp_path / "cell.spice"
+    done = run("alrune.compiler", "build", str(ARRAY), "--netlist", str(spice))
+    assert done.returncode == 2
+    assert "grid cell and needs --gds" in done.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_block_refuses_gds(tmp_path):
+    done, gds, spice = build(BLOCK, tmp_path)
+    assert done.returncode == 2
+    assert "block layouts wait for the assembler" in done.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
 # ------------------------------------------------------------------------------
 # Netlist
 # ------------------------------------------------------------------------------
@@ -63,6 +79,20 @@ def test_netlist_of_cap_array(tmp_path):
         assert model == "cap_cmim" and width == "w=12.91u" and length == "l=12.91u"
         pairs[(top, bottom)] = pairs.get((top, bottom), 0) + 1
     assert pairs == {("XP", "C1P"): 4, ("XP", "C2P"): 4, ("XN", "C1N"): 4, ("XN", "C2N"): 4}
+
+
+def test_netlist_of_block(tmp_path):
+    spice = tmp_path / "block.spice"
+    done = run("alrune.compiler", "build", str(BLOCK), "--netlist", str(spice))
+    assert done.returncode == 0, done.stderr
+    assert list(tmp_path.iterdir()) == [spice]
+    lines = spice.read_text().splitlines()
+    assert lines[1] == f"* Generated from {BLOCK} by: python3 -m alrune.compiler build {BLOCK} --netlist {spice}"
+    assert [line for line in body(spice.read_text()) if line.startswith(".subckt")] == [
+        ".subckt good_mirror G D2 VSSA VDDA VSUB",
+        ".subckt good_child IN OUT BIAS VDDA VSSA",
+        ".subckt good_block INP INN OUT VDDA VSSA",
+    ]
 
 
 def test_committed_view_matches_build(tmp_path):

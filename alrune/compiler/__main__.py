@@ -22,26 +22,45 @@ def _replace(path, write):
     os.replace(scratch, path)
 
 
+def _refuse(message):
+    print(f"error: {message}", file=sys.stderr)
+    return 2
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m alrune.compiler")
     parser.add_argument("command", choices=["build"])
     parser.add_argument("description")
-    parser.add_argument("--gds", required=True)
+    parser.add_argument("--gds")
     parser.add_argument("--netlist", required=True)
     args = parser.parse_args(argv)
 
-    command = f"python3 -m alrune.compiler build {args.description} --gds {args.gds} --netlist {args.netlist}"
+    command = f"python3 -m alrune.compiler build {args.description}"
+    if args.gds is not None:
+        command += f" --gds {args.gds}"
+    command += f" --netlist {args.netlist}"
+
     try:
         description = load(args.description)
-        canvas = build_mos_cell(description) if description.is_mos else tile_mim_array(description)
+        if description.is_block and args.gds is not None:
+            return _refuse(f"{description.path} is a block, and block layouts wait for the assembler "
+                           f"(build it without --gds)")
+        if not description.is_block and args.gds is None:
+            return _refuse(f"{description.path} is a grid cell and needs --gds")
+
+        canvas = None
+        if not description.is_block:
+            canvas = build_mos_cell(description) if description.is_mos else tile_mim_array(description)
         text = netlist(description, command)
     except (DescriptionError, TilerError, MosError, KitError, ValueError) as error:
-        print(f"error: {error}", file=sys.stderr)
-        return 2
+        return _refuse(error)
 
-    _replace(args.gds, lambda path: canvas.layout.write(str(path)))
+    written = [args.netlist]
+    if canvas is not None:
+        _replace(args.gds, lambda path: canvas.layout.write(str(path)))
+        written.insert(0, args.gds)
     _replace(args.netlist, lambda path: path.write_text(text))
-    print(f"wrote {args.gds} and {args.netlist}")
+    print(f"wrote {' and '.join(written)}")
     return 0
 
 

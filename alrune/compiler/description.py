@@ -12,6 +12,7 @@ from pathlib import Path
 
 UNIT_DEVICE = "cap_cmim"
 MOS_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
+PRIMITIVES  = MOS_DEVICES + (UNIT_DEVICE,)
 LETTERS     = frozenset(string.ascii_letters)
 
 TOP_KEYS    = {"cell", "unit", "device", "grid", "ring"}
@@ -21,6 +22,18 @@ DEVICE_KEYS = {"top", "bottom", "dummy", "w", "l"}
 MOS_KEYS    = {"d", "g", "s", "b", "dummy"}
 GRID_KEYS   = {"name", "legend", "rows"}
 RING_KEYS   = {"kind", "supply", "well", "encloses", "sides"}
+
+BLOCK_KEYS      = {"cell", "instance"}
+BLOCK_CELL_KEYS = {"name", "ports", "nets"}
+INSTANCE_KEYS   = {"name", "device", "cell", "w", "l", "ng", "pins"}
+MOS_PINS        = ("d", "g", "s", "b")
+CAP_PINS        = ("top", "bottom")
+GRID_ONLY       = {
+    "unit":   "[unit]",
+    "device": "[device] tables",
+    "grid":   "[[grid]] tables",
+    "ring":   "[[ring]] tables",
+}
 
 # psub: p+ substrate ring; nwell: NWell ring over nBuLay with the p+ tap of
 # the isolated p-well inside; ntap: n+ tap ring in the NWell of PMOS devices
@@ -114,6 +127,8 @@ class Description:
     rings:       list = field(default_factory=list)
     buses:       list = field(default_factory=list)
 
+    is_block = False
+
     @property
     def is_mos(self):
         return self.unit_device in MOS_DEVICES
@@ -149,6 +164,41 @@ class Description:
     def guarded(self, ring):
         """Gate count inside a ring: every finger of its grids, dummies too."""
         return sum(self.grid(name).nrows * self.grid(name).ncols for name in ring.encloses)
+
+
+@dataclass
+class Instance:
+    name:   str
+    device: str
+    cell:   object
+    w:      float
+    l:      float
+    ng:     int
+    pins:   dict
+    line:   int
+
+
+@dataclass
+class Block:
+    path:      str
+    name:      str
+    ports:     list
+    nets:      list
+    instances: list
+
+    is_block = True
+
+    def cells(self):
+        """Every cell below the block once, children ahead of their parents."""
+        found = {}
+        for instance in self.instances:
+            if instance.cell is None or instance.cell.name in found:
+                continue
+            if instance.cell.is_block:
+                for cell in instance.cell.cells():
+                    found.setdefault(cell.name, cell)
+            found[instance.cell.name] = instance.cell
+        return list(found.values())
 
 
 # ------------------------------------------------------------------------------
@@ -234,6 +284,9 @@ class _Source:
                 path += (arrays[parts[:count]],)
         self.found.setdefault(path, number)
         return path
+
+    def first(self, *keys):
+        return min((number for found, number in self.found.items() if found[:len(keys)] == keys), default=0)
 
     def line(self, *keys):
         while keys:
@@ -337,9 +390,9 @@ def _parse(path, text):
         raise DescriptionError(path, line, f"TOML syntax error: {message}") from None
 
 
-def _cell(top):
+def _cell_header(top, allowed):
     cell = top.table("cell", "[cell]")
-    cell.known(CELL_KEYS)
+    cell.known(allowed)
     name = cell.text("name")
 
     ports = cell.get("ports")
@@ -349,12 +402,16 @@ def _cell(top):
     for number, port in enumerate(ports):
         if port in ports[:number]:
             raise cell.error(cell.line("ports"), f"port '{port}' is listed twice in [cell]")
+    return cell, name, list(ports)
 
+
+def _cell(top):
+    cell, name, ports = _cell_header(top, CELL_KEYS)
     ground = cell.text("ground", required=False)
     if ground is not None and ground not in ports:
         raise cell.error(cell.line("ground"), f"ground '{ground}' is not one of the ports in [cell]")
     buses = _names(cell, "buses", ports, "ports", [])
-    return name, list(ports), ground or "", buses
+    return name, ports, ground or "", buses
 
 
 def _unit(top):
@@ -553,14 +610,146 @@ def _rings(top, ports, unit_device, grids):
 
 
 # ------------------------------------------------------------------------------
+# Blocks
+# ------------------------------------------------------------------------------
+
+def _nets(cell, ports):
+    nets = cell.get("nets", required=False)
+    if nets is None:
+        return []
+    if not isinstance(nets, list) or not all(isinstance(net, str) and net.strip() for net in nets):
+        raise cell.error(cell.line("nets"), "nets in [cell] must be a list of net names")
+    for number, net in enumerate(nets):
+        if net in ports:
+            raise cell.error(cell.line("nets"), f"net '{net}' in nets of [cell] is a port")
+        if net in nets[:number]:
+            raise cell.error(cell.line("nets"), f"net '{net}' is listed twice in nets of [cell]")
+    return list(nets)
+
+
+def _primitive(entry, name):
+    device = entry.text("device")
+    if device not in PRIMITIVES:
+        raise entry.error(entry.line("device"),
+                          f"device '{device}' of instance {name} is not one of {', '.join(PRIMITIVES)}")
+    w, l = entry.size("w"), entry.size("l")
+    if device not in MOS_DEVICES:
+        if "ng" in entry.data:
+            raise entry.error(entry.line("ng"), f"unknown key 'ng' in instance {name}, a {device} takes w and l")
+        return device, w, l, 0, CAP_PINS
+
+    ng = entry.get("ng")
+    if isinstance(ng, bool) or not isinstance(ng, int) or ng < 1:
+        shown = json.dumps(ng, default=str)
+        raise entry.error(entry.line("ng"),
+                          f"ng = {shown} in instance {name} must be a whole number of fingers, at least 1")
+    return device, w, l, ng, MOS_PINS
+
+
+def _child(entry, name, folder, loaded, stack):
+    cell = entry.text("cell")
+    for key in ("w", "l", "ng"):
+        if key in entry.data:
+            raise entry.error(entry.line(key), f"instance {name} of cell {cell} takes no parameter {key}")
+
+    path = folder / f"{cell}.toml"
+    if Path(cell).name != cell or cell in (".", "..") or not path.is_file():
+        raise entry.error(entry.line("cell"), f"cell '{cell}' of instance {name} has no description "
+                                              f"{cell}.toml in {folder}")
+    resolved = path.resolve()
+    if resolved in stack:
+        chain = [item.stem for item in stack[stack.index(resolved):]] + [cell]
+        raise entry.error(entry.line("cell"), f"instance {name} closes a cycle of cells: {', '.join(chain)}")
+    if resolved not in loaded:
+        loaded[resolved] = _load(path, loaded, stack)
+
+    # the netlist calls every subcircuit by its file name
+    child = loaded[resolved]
+    if child.name != cell:
+        raise entry.error(entry.line("cell"), f"cell '{cell}' of instance {name} is named '{child.name}' "
+                                              f"in the [cell] of {path}")
+    return child
+
+
+def _pins(entry, name, pins, nets):
+    value = entry.get("pins")
+    if not isinstance(value, dict):
+        raise entry.error(entry.line("pins"), f"pins of instance {name} must be a table of pin = net")
+    table = _Table(entry.path, entry.source, value, entry.keys + ("pins",), f"pins of instance {name}")
+    for pin in value:
+        if pin not in pins:
+            raise table.error(table.line(pin), f"instance {name} has no pin '{pin}', "
+                                               f"its pins are {', '.join(pins)}")
+        net = table.text(pin)
+        if net not in nets:
+            raise table.error(table.line(pin), f"net '{net}' on pin {pin} of instance {name} "
+                                               f"is neither a port nor one of the nets in [cell]")
+    for pin in pins:
+        if pin not in value:
+            raise table.error(table.line(), f"pin {pin} of instance {name} is not mapped")
+    return {pin: value[pin] for pin in pins}
+
+
+def _instances(top, name, nets, loaded, stack):
+    entries = top.get("instance")
+    if not isinstance(entries, list) or not entries or not all(isinstance(data, dict) for data in entries):
+        raise top.error(top.line("instance"), "instances must be written as [[instance]] tables")
+
+    instances = []
+    folder = Path(top.path).parent
+    for index, data in enumerate(entries):
+        entry = _Table(top.path, top.source, data, ("instance", index), f"[[instance]] {index + 1}")
+        label = entry.text("name")
+        if any(other.name == label for other in instances):
+            raise entry.error(entry.line("name"), f"instance name '{label}' is used twice")
+        entry.label = f"instance {label}"
+        entry.known(INSTANCE_KEYS)
+
+        if ("device" in data) == ("cell" in data):
+            line = entry.line("cell") if "cell" in data else entry.line()
+            raise entry.error(line, f"instance {label} must name exactly one of device and cell")
+        if "device" in data:
+            device, w, l, ng, pins = _primitive(entry, label)
+            child = None
+        else:
+            child = _child(entry, label, folder, loaded, stack)
+            used = [child] + (child.cells() if child.is_block else [])
+            if any(cell.name == name for cell in used):
+                raise entry.error(entry.line("cell"), f"instance {label} brings in a cell named '{name}', "
+                                                      f"the name of this block")
+            device, w, l, ng, pins = "", 0.0, 0.0, 0, child.ports
+        mapped = _pins(entry, label, pins, nets)
+        instances.append(Instance(label, device, child, w, l, ng, mapped, entry.line()))
+    return instances
+
+
+def _block(top, loaded, stack):
+    for key, label in GRID_ONLY.items():
+        if key in top.data:
+            raise top.error(top.source.first(key), f"a block lists instances and cannot also have {label}")
+    top.known(BLOCK_KEYS)
+
+    cell, name, ports = _cell_header(top, BLOCK_CELL_KEYS)
+    nets = _nets(cell, ports)
+    instances = _instances(top, name, ports + nets, loaded, stack)
+    used = {net for instance in instances for net in instance.pins.values()}
+    for net in nets:
+        if net not in used:
+            raise cell.error(cell.line("nets"), f"net '{net}' in nets of [cell] is used by no pin")
+    return Block(str(top.path), name, ports, nets, instances)
+
+
+# ------------------------------------------------------------------------------
 # Reader
 # ------------------------------------------------------------------------------
 
-def load(path):
-    path = Path(path)
+def _load(path, loaded, stack):
     text = _read(path)
     data = _parse(path, text)
     top = _Table(path, _Source(text), data, (), "the description")
+    if "instance" in data:
+        return _block(top, loaded, stack + [path.resolve()])
+
     top.known(TOP_KEYS)
     name, ports, ground, buses = _cell(top)
     unit_device, unit_w, unit_l = _unit(top)
@@ -571,3 +760,8 @@ def load(path):
     grids = _grids(top, devices)
     rings = _rings(top, ports, unit_device, grids)
     return Description(str(path), name, ports, ground, unit_device, unit_w, unit_l, devices, grids, rings, buses)
+
+
+def load(path):
+    """A grid cell as a Description, or a block with its cells as a Block."""
+    return _load(Path(path), {}, [])
