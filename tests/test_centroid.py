@@ -581,7 +581,8 @@ def build_mos(path, gds):
 
 
 def test_built_mos_cells_pass(tmp_path):
-    cells = [path for path in sorted((ROOT / "cells").glob("*.toml")) if load(path).is_mos]
+    descriptions = {path: load(path) for path in sorted((ROOT / "cells").glob("*.toml"))}
+    cells = [path for path, description in descriptions.items() if not description.is_block and description.is_mos]
     assert cells, "no MOS cell descriptions in cells/"
     failed = {}
     for path in cells:

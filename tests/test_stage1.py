@@ -83,14 +83,6 @@ def test_ota_noise_by_hand():
     assert stage1.ota_noise_uv(5e-9, 0.4, 1e-9, gain=4) == pytest.approx(hand * 1e6 / 2, rel=1e-12)
 
 
-def test_mean_gain():
-    assert stage1.mean_gain_db(80, 80) == pytest.approx(80, rel=1e-12)
-    hand = 20 * math.log10((1e4 + 10 ** 4.1) / 2)
-    assert hand == pytest.approx(81.0574, abs=1e-4)
-    assert stage1.mean_gain_db(80, 82) == pytest.approx(hand, rel=1e-12)
-    assert stage1.mean_gain_db(82, 80) == pytest.approx(hand, rel=1e-12)
-
-
 def test_clock_current_by_hand():
     switches = stage1.Switches("tt", 30.0, 40.0, 90.0, 35.0, 80e-15, 800e-15, 100.0, 101.0, 1.0)
     # 5 boosted gates at 1.5 times 80 fF, 10 plain gates at 3 times 80 fF
@@ -328,3 +320,35 @@ def test_main_switch_is_sized_at_ss_hot(tmp_path):
     assert switches.main_ohm == pytest.approx(stage1.SWITCH_OHM, rel=1e-9)
     assert switches.top_ohm == pytest.approx(stage1.TOP_OHM, rel=1e-9)
     assert switches.main_w_um < switches.top_w_um
+
+
+# ------------------------------------------------------------------------------
+# Residue regions
+# ------------------------------------------------------------------------------
+
+class Plan:
+    class Stage:
+        chosen_farad = 2e-12
+    stages = [Stage()]
+    coefficient = 0.01
+    drawn_density = 1.5e-15
+
+
+@pytest.mark.parametrize("low, high", [(72.0, 73.0), (73.0, 72.0)])
+def test_outer_region_takes_the_lower_loop_gain(low, high):
+    loops = {"-0.50": low, "+0.00": 75.0, "+0.50": high}
+    regions = stage1.residue_regions(loops, Plan(), 1e-9, 5.0)
+    assert regions["outer"]["finite_gain_pct"] == pytest.approx(100 / 10 ** (72.0 / 20), rel=1e-12)
+    assert regions["centre"]["finite_gain_pct"] == pytest.approx(100 / 10 ** (75.0 / 20), rel=1e-12)
+
+
+def test_region_total_adds_every_term_by_hand():
+    loops = {"-0.50": 74.0, "+0.00": 74.0, "+0.50": 74.0}
+    region = stage1.residue_regions(loops, Plan(), 1.5e-9, 5.0)["outer"]
+    finite = 1 / 10 ** (74 / 20)
+    settle = math.exp(-(stage1.WINDOW_NS - stage1.DECISION_NS - 5.0) / 1.5)
+    total = region["mismatch_pct"] / 100 + finite + settle + stage1.COUPLING_PCT / 100
+    assert finite == pytest.approx(1.9953e-4, rel=1e-4)
+    assert region["total_pct"] == pytest.approx(100 * total, rel=1e-12)
+    assert region["slope"] == pytest.approx(2 * (1 - total), rel=1e-12)
+

@@ -49,9 +49,10 @@ def render(results):
     parts.append(heading(None, "Stage-1 Sizing Study", "#"))
     parts.append(
         "The stage-1 MDAC is sized here from the kit's own models. Device figures come from gm/Id tables\n"
-        "swept with cornerMOShv.lib, capacitor figures from the kit's cmim models, and every OTA figure\n"
-        "from a transistor-level half circuit of the folded cascode with replica bias, run in ngspice at\n"
-        f"every corner of the specification. Every figure in this report comes from one run of {run}.\n"
+        "swept with cornerMOShv.lib, capacitor figures from the kit's cmim models, the gains and loops from\n"
+        "the full OTA of cells/ota.toml in its loopgain testbench, and the operating point, capacitances and\n"
+        "noise density from a transistor-level half circuit of the folded cascode with replica bias, all run\n"
+        f"in ngspice at every corner of the specification. Every figure in this report comes from one run of {run}.\n"
         "The paper's stage scaling (\"A 12-bit 40 MS/s pipelined ADC with over 80 dB SFDR\", section 2.2)\n"
         "is redone for a 10-bit pipeline, and its 0.18 um figures are not used.\n")
 
@@ -153,24 +154,22 @@ def render(results):
     search = results.get("search")
     if search:
         parts.append(
-            f"The lengths and the cascode and sink gm/Id were chosen by ``make ota-search`` "
-            f"(``python -m alrune.design.search``), which ran the half circuit at ss_hot over {search['points']} grid "
-            f"points and kept the {search['usable']} with both non-dominant poles above "
-            f"{search['pole_min_mhz']:.0f} MHz and 0.1 V of headroom. Its best points by lowest half gain are "
-            "listed below, and the chosen one is marked. The results are committed in alrune/design/ota_search.csv.\n")
+            f"The source length and the cascode lengths and gm/Id were chosen by ``make ota-search`` "
+            f"(``python -m alrune.design.search``). It ran the full OTA (cells/ota.toml with its bias, tail and "
+            f"CMFB, sized as in section 4 of this report) through the loopgain and ota_op testbenches at ss_hot "
+            f"over {search['points']} grid points. The {search['usable']} usable points have "
+            f"{search['gain_min_db']:g} dB of OTA gain, {search['phase_min_deg']:g} degrees of differential and "
+            f"common-mode phase margin and {search['headroom_min_v']:g} V of headroom, so the 81 dB target keeps "
+            "2 dB and the ff_cold phase margin about 5 degrees in hand. Of those, the point with the highest "
+            "differential unity-gain frequency is chosen, because settling is the tighter budget. The best points "
+            "are listed below, and the results are committed in alrune/design/ota_search.csv.\n")
         names = [f"{branch}_{name}" for branch, name, _ in grid.GRID]
         labels = tuple(f"{branch} {'L (um)' if name == 'l_um' else 'gm/Id'}" for branch, name, _ in grid.GRID)
-        rows = [[f"{row[name]:g}" for name in names] + [f(row["lowest_half_db"]), f(row["fold_pole_mhz"], 0),
-                                                         f(row["sink_pole_mhz"], 0), "yes" if row["chosen"] else ""]
+        rows = [[f"{row[name]:g}" for name in names] + [f(row["ota_gain_db"]), f(row["dm_ugf_mhz"], 1),
+                                                         f(row["phase_margin_deg"], 1), f(row["headroom_v"], 3),
+                                                         "yes" if row["chosen"] else ""]
                 for row in search["rows"]]
-        best = search["rows"][0]
-        chosen = next(row for row in search["rows"] if row["chosen"])
-        if not best["chosen"]:
-            parts.append(
-                f"The chosen point gives up {best['lowest_half_db'] - chosen['lowest_half_db']:.2f} dB against the best "
-                f"one for a folding pole at {chosen['fold_pole_mhz']:.0f} MHz instead of {best['fold_pole_mhz']:.0f} MHz, "
-                f"further from the {search['pole_min_mhz']:.0f} MHz bound.\n")
-        parts.append(table(labels + ("Lowest half (dB)", "Folding pole (MHz)", "Sink pole (MHz)", "Chosen"), rows))
+        parts.append(table(labels + ("OTA gain (dB)", "UGF (MHz)", "PM (deg)", "Headroom (V)", "Chosen"), rows))
     parts.append(
         "Every finger is at most 10 um wide, inside the model's validity range. The feedback factor, input "
         "capacitance (pair Cgg with both overlaps plus "
@@ -187,25 +186,29 @@ def render(results):
     # ------------------------------------------------------------------
     parts.append(heading(5, "DC Gain"))
     parts.append(
-        "The half circuit's output is held at 1.15, 1.65 and 2.15 V by a servo on the sink gate through 1 GH, "
-        "and the gain is read at 10 Hz. The differential gain at a 0.5 V swing per side has one half at each "
-        "end of the swing, so it is the mean of those two half gains.\n")
+        "The gains below are those of the full OTA in the amplification-phase network (C1 = C2 = 1 pF and "
+        f"{1 + constants['NEXT_EXTRA_F'] * 1e12:g} pF of next stage per side), from the loopgain testbench. Its "
+        "probe pair opens the differential loop at the outputs, and the OTA gain is the loop gain at 100 Hz "
+        "divided by the feedback factor measured in the same run. Each swing has both outputs at opposite "
+        "ends (0.5 V per side is a 1 V output difference). The loop gain is listed too, because it sets the "
+        "finite-gain error of section 9. Its feedback factor at DC is well below C2 / (C1 + C2 + Cin), since "
+        "the folding node moves against the summing node by the input device's own gain and its gate-drain "
+        "charge adds to Cin.\n")
     rows = []
     for name in corners:
         corner = data[name]
         gains = corner["gains_db"]
-        rows.append((name, f(gains["-0.50"]), f(gains["+0.00"]), f(gains["+0.50"]), f(corner["swing_gain_db"]),
-                     f(corner["swing_gain_db"] - 66), f(corner["swing_gain_db"] - 81)))
-    parts.append(table(("Corner", "Half at -0.5 V (dB)", "Half at 0 (dB)", "Half at +0.5 V (dB)",
-                        "Differential at 0.5 V swing (dB)", "Margin to 66 dB", "Margin to 81 dB"), rows))
+        full = corner["full"]
+        rows.append((name, f(gains["-0.50"]), f(gains["+0.00"]), f(gains["+0.50"]), f(full["loop_gain_db"]),
+                     f(full["beta_dc"], 3), f(corner["swing_gain_db"] - 66), f(corner["swing_gain_db"] - 81)))
+    parts.append(table(("Corner", "At -0.5 V (dB)", "At 0 (dB)", "At +0.5 V (dB)", "Loop gain (dB)",
+                        "beta at DC", "Margin to 66 dB", "Margin to 81 dB"), rows))
     if verdict["reaches_81"]:
         parts.append(
             f"Verdict on R5: the folded cascode reaches 81 dB at a 0.5 V swing at all three corners within the "
-            f"current budget. The lowest figure is {verdict['swing_gain_db']:.2f} dB at {verdict['swing_gain_corner']}, "
-            f"a margin of only {verdict['swing_gain_db'] - 81:.2f} dB, and the lowest single half is "
-            f"{verdict['half_gain_db']:.2f} dB at {verdict['half_gain_corner']}. The half circuit has ideal bias "
-            "sources and an ideal tail, so the OTA bench must confirm it. A gain-boosted OTA stays the fallback: "
-            "boost amplifiers of 20 dB on both cascodes would add about 20 dB of output resistance.\n")
+            f"current budget, on the full circuit with its real tail, bias and CMFB. The lowest figure is "
+            f"{verdict['swing_gain_db']:.2f} dB at {verdict['swing_gain_corner']}, a margin of "
+            f"{verdict['swing_gain_db'] - 81:.2f} dB.\n")
     else:
         parts.append(
             f"Verdict on R5: the folded cascode does not reach 81 dB at a 0.5 V swing at every corner. The best "
@@ -221,7 +224,8 @@ def render(results):
         f"and VOUTN are shorted in PHI1, so a full-scale residue is a {constants['STEP_SIDE']:g} V step per side. "
         "Slewing of the own load runs until the error per side is Id / (beta gm), at half the tail current. The "
         f"next-stage load arrives {constants['PRECHARGE']:g} V from its final value and its charge is slewed at "
-        "the same current. Linear settling takes ln(2000) = 7.6 time constants of a single pole.\n")
+        "the same current. Linear settling takes ln(2000) = 7.6 time constants of a single pole, whose time "
+        "constant is 1 / (2 pi UGF) with the differential unity-gain frequency of the full OTA's loop.\n")
     rows = []
     for name in corners:
         settle = data[name]["settling"]
@@ -250,20 +254,23 @@ def render(results):
     # ------------------------------------------------------------------
     parts.append(heading(7, "Feedback Loops"))
     parts.append(
-        "The differential loop's unity-gain frequency is beta gm / (2 pi load). Only the folding node adds "
-        "phase, since the sink path carries no signal current. The common-mode loop runs from both outputs "
-        "through the sense capacitors onto the tail gate, whose gate capacitance divides the sensed voltage, "
-        "and each side gets half the tail's change. Its non-dominant poles are the folding node and the "
-        "pair's source node.\n")
+        "Both loops below come from the full OTA's loopgain testbench, at the lowest figure of the three "
+        "swings. The common-mode loop is broken between ota_amp and ota_cmfb with the probe pair in phase, so "
+        "it runs from both outputs through the sense capacitors onto the tail gate. The folding pole and the "
+        "hand estimate of the common-mode loop (the sense divider against the tail's gate capacitance, half the "
+        "tail's change on each side) are listed beside them.\n")
     rows = []
     for name in corners:
         corner = data[name]
         cm = corner["cm"]
         rows.append((name, f(corner["ugf_mhz"], 0), f(corner["fold_pole_mhz"], 0), f(corner["phase_deg"], 1),
-                     f(cm["divider"], 3), f(cm["loop_db"], 1), f(cm["ugf_mhz"], 1), f(cm["phase_deg"], 1),
-                     f(cm["phase_deg"] - 60, 1)))
-    parts.append(table(("Corner", "Diff UGF (MHz)", "Folding pole (MHz)", "Diff PM (deg)", "CM divider",
-                        "CM loop gain (dB)", "CM UGF (MHz)", "CM PM (deg)", "Margin to 60 deg"), rows))
+                     f(cm["probe_loop_db"], 1), f(cm["probe_ugf_mhz"], 1), f(cm["probe_phase_deg"], 1),
+                     f(cm["loop_db"], 1), f(cm["ugf_mhz"], 1), f(cm["probe_phase_deg"] - 60, 1)))
+    parts.append(table(("Corner", "Diff UGF (MHz)", "Folding pole (MHz)", "Diff PM (deg)", "CM loop gain (dB)",
+                        "CM UGF (MHz)", "CM PM (deg)", "Hand CM gain (dB)", "Hand CM UGF (MHz)",
+                        "Margin to 60 deg"), rows))
+    parts.append(
+        f"The lowest differential phase margin is {verdict['phase_deg']:.1f} degrees at {verdict['phase_corner']}.\n")
 
     # ------------------------------------------------------------------
     parts.append(heading(8, "Supply Rejection"))
@@ -294,8 +301,8 @@ def render(results):
     parts.append(heading(9, "Residue Gain by Region"))
     parts.append(
         "The outer regions reach 0.5 V per side and the centre region 0.25 V, so the finite-gain error of the "
-        "outer regions uses the differential gain at the 0.5 V swing and the centre uses the gain at the common "
-        "mode. The capacitor term is 3 x 1.18 sigma of the differential gain, settling is what remains after the "
+        "outer regions is one over the full OTA's loop gain at the 0.5 V swing, and the centre uses the loop "
+        "gain at the common mode. The capacitor term is 3 x 1.18 sigma of the differential gain, settling is what remains after the "
         f"window of {constants['WINDOW_NS']:g} ns less decision and slewing, and coupling is a "
         f"{constants['COUPLING_PCT']:g} % allowance. The region whose slope is furthest from 2 sets the row.\n")
     rows = []

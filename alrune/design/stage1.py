@@ -36,11 +36,12 @@ COMPARATORS_UA = 200.0
 
 BRANCHES = (
     #      name        device  L um  gm/Id  current
-    Branch("input",    NMOS,   0.5,  14,    INPUT_UA),
+    Branch("input",    NMOS,   0.5,  16,    INPUT_UA),
+    Branch("icascode", NMOS,   0.5,  8,     INPUT_UA),
     Branch("tail",     NMOS,   1.0,  8,     TAIL_UA),
-    Branch("source",   PMOS,   2.0,  5,     SOURCE_UA),
-    Branch("pcascode", PMOS,   0.8,  8,     OUTPUT_UA),
-    Branch("ncascode", NMOS,   1.5,  8,     OUTPUT_UA),
+    Branch("source",   PMOS,   3.0,  5,     SOURCE_UA),
+    Branch("pcascode", PMOS,   0.8,  6,     OUTPUT_UA),
+    Branch("ncascode", NMOS,   3.0,  5,     OUTPUT_UA),
     Branch("sink",     NMOS,   3.0,  8,     OUTPUT_UA),
 )
 
@@ -55,6 +56,11 @@ BIAS_DIODE_UA    = 50.0
 COUPLING_PCT     = 0.005
 SWITCH_NOISE_UV  = 30.0
 NODE_WIRING_F    = 10e-15
+NEXT_EXTRA_F     = 0.3e-12
+HALF_LOAD_F      = 2.3e-12
+
+# swings of the full OTA's loop figures, in volts per side, and their labels
+FULL_SWINGS = ((-0.5, "m050"), (0.0, "000"), (0.5, "p050"))
 
 # Sampling switches
 SWITCH_OHM     = 50.0
@@ -288,44 +294,40 @@ class CornerStudy:
     regions:       dict
     supply_ma:     float
     operating:     dict = field(default_factory=dict)
+    full:          dict = field(default_factory=dict)
+    loops_db:      dict = field(default_factory=dict)
 
 
 def decibels(ratio):
     return 20 * math.log10(ratio)
 
 
-def mean_gain_db(low, high):
-    """Differential gain with the two halves at either end of the swing."""
-    return decibels((10 ** (low / 20) + 10 ** (high / 20)) / 2)
-
-
-def study_corner(folder, entry, branches, plan, next_c, c_scale):
+def study_corner(folder, entry, branches, plan, next_c, c_scale, full):
+    """One corner from the half circuit's operating point and the full OTA's loop figures."""
     capacitor = plan.stages[0].chosen_farad / 2
     c1 = c2 = capacitor * c_scale
-    c_next = next_c * c_scale
+    c_next = (next_c + NEXT_EXTRA_F) * c_scale
     sense = SENSE_F * c_scale
 
-    levels = (VCM - SWING, VCM, VCM + SWING)
-    first_load = 2.3e-12
-    runs = {level: halfcircuit.simulate(folder, branches, entry, level, first_load) for level in levels}
-    centre = runs[VCM]
+    centre = halfcircuit.simulate(folder, branches, entry, VCM, HALF_LOAD_F)
 
     gm = centre["in_gm"]
     cin = centre["in_cgg"] + SUMMING_WIRING_F
     beta = feedback_factor(c1, c2, cin)
     cout = centre["pcas_cdd"] + centre["ncas_cdd"]
     load = effective_load(c_next, sense, cout, c2, beta)
-    tau = load / (beta * gm)
     gm_id = gm / centre["in_id"]
 
-    gains = {f"{level - VCM:+.2f}": runs[level]["gain_db"] for level in levels}
-    swing_gain = mean_gain_db(runs[VCM - SWING]["gain_db"], runs[VCM + SWING]["gain_db"])
+    # gains and loops of the full OTA, each swing having both halves at opposite ends
+    gains = {f"{swing:+.2f}": full[f"ota_gain_{label}_db"] for swing, label in FULL_SWINGS}
+    swing_gain = min(gains[f"{-SWING:+.2f}"], gains[f"{SWING:+.2f}"])
+    loops = {f"{swing:+.2f}": full["swings"][label]["loop_gain_db"] for swing, label in FULL_SWINGS}
+    ugf = full["dm_ugf_mhz"] * 1e6
+    phase = full["phase_margin_deg"]
+    tau = 1 / (2 * math.pi * ugf)
 
     fold = centre["pcas_gm"] / (centre["in_cdd"] + centre["src_cdd"] + centre["pcas_cgg"]) / (2 * math.pi)
     cascode = centre["ncas_gm"] / (centre["sink_cdd"] + centre["ncas_cgg"]) / (2 * math.pi)
-    ugf = beta * gm / load / (2 * math.pi)
-    # the sink path carries no signal current, so only the folding node adds phase
-    phase = 90 - math.degrees(math.atan(ugf / fold))
 
     current = centre["in_id"]
     own, extra = slewing_ns(STEP_SIDE, gm_id, beta, load, current, c_next, PRECHARGE)
@@ -336,15 +338,19 @@ def study_corner(folder, entry, branches, plan, next_c, c_scale):
 
     tail = tail_point(entry, branches)
     cm = common_mode(centre, tail, load, sense)
+    cm.update(probe_loop_db=full["cm_gain_db"], probe_ugf_mhz=full["cm_ugf_mhz"],
+              probe_phase_deg=full["cm_phase_margin_deg"])
     psrr = supply_rejection(centre, branches, tail, beta, c1, cm)
     noise = noise_budget(entry, plan, centre, beta, tau, c_scale)
-    regions = residue_regions(runs, beta, plan, tau, own + extra)
+    regions = residue_regions(loops, plan, tau, own + extra)
 
     return CornerStudy(entry.name, c_scale, beta, gm * 1e3, gm_id, cin, cout, load, tau * 1e9, gains, swing_gain,
                   fold / 1e6, cascode / 1e6, ugf / 1e6, phase, settling, cm, psrr, noise, regions,
                   2 * centre["src_id"] * 1e3,
                   operating={label: {name: centre[f"{label}_{name}"] for name in halfcircuit.QUANTITIES}
-                             for label in ("in", "src", "pcas", "ncas", "sink")})
+                             for label in ("in", "src", "pcas", "ncas", "sink")},
+                  full={name: value for name, value in full.items() if name != "swings"},
+                  loops_db=loops)
 
 
 def tail_point(entry, branches):
@@ -436,15 +442,20 @@ def noise_budget(entry, plan, centre, beta, tau, c_scale):
     return {"sampling_uv": sampling, "ota_uv": ota, "switches_uv": SWITCH_NOISE_UV, "total_uv": total}
 
 
-def residue_regions(runs, beta, plan, tau, slewing):
-    """Slope error of the centre and outer regions, all terms added."""
+def residue_regions(loops, plan, tau, slewing):
+    """Slope error of the centre and outer regions, all terms added.
+
+    The finite-gain term is one over the full OTA's loop gain at the region's swing. That
+    loop gain already holds the feedback factor at DC, which the input devices' gate-drain
+    charge lowers well below C2 / (C1 + C2 + Cin).
+    """
     mismatch = scaling.mismatch_term(plan.stages[0].chosen_farad, plan.coefficient, plan.drawn_density)
     settle = math.exp(-max(0.0, WINDOW_NS - DECISION_NS - slewing) / (tau * 1e9))
-    low = mean_gain_db(runs[VCM - SWING]["gain_db"], runs[VCM + SWING]["gain_db"])
-    gains = {"centre": runs[VCM]["gain_db"], "outer": low}
+    outer = min(loops[f"{-SWING:+.2f}"], loops[f"{SWING:+.2f}"])
+    gains = {"centre": loops[f"{0:+.2f}"], "outer": outer}
     regions = {}
-    for name, gain_db in gains.items():
-        finite = 1 / (beta * 10 ** (gain_db / 20))
+    for name, loop_db in gains.items():
+        finite = 1 / 10 ** (loop_db / 20)
         total = mismatch + finite + settle + COUPLING_PCT / 100
         regions[name] = {"mismatch_pct": 100 * mismatch, "finite_gain_pct": 100 * finite,
                          "settling_pct": 100 * settle, "coupling_pct": COUPLING_PCT, "total_pct": 100 * total,

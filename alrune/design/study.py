@@ -11,7 +11,7 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-from alrune.design import gmid, halfcircuit, kit, scaling, search, simtime, stage1
+from alrune.design import fullota, gmid, halfcircuit, kit, scaling, search, simtime, stage1
 from alrune.design.report import write_report
 from alrune.spice import BenchError
 
@@ -66,7 +66,8 @@ def search_summary(branches, count=6):
     best = [marked(row) for row in usable[:count]]
     if not any(row["chosen"] for row in best):
         best += [marked(row) for row in usable if marked(row)["chosen"]][:1]
-    return {"points": len(rows), "usable": len(usable), "pole_min_mhz": search.POLE_MIN / 1e6, "rows": best}
+    return {"points": len(rows), "usable": len(usable), "gain_min_db": search.GAIN_MIN,
+            "phase_min_deg": search.PHASE_MIN, "headroom_min_v": search.HEADROOM_MIN, "rows": best}
 
 
 def run(folder, workers=4, timing=True):
@@ -79,7 +80,9 @@ def run(folder, workers=4, timing=True):
 
     def corner_study(entry, chosen, label):
         scale = kit.cap_density(entry) / typical.drawn_density
-        return stage1.study_corner(folder / label, entry, chosen, plans[entry.name], next_c, scale)
+        full = fullota.evaluate(folder / label / f"full_{entry.name}", entry,
+                                fullota.amp_sizes(chosen, stage1.SIZING_CORNER))
+        return stage1.study_corner(folder / label, entry, chosen, plans[entry.name], next_c, scale, full)
 
     shrunk = dict(branches, input=halfcircuit.scaled(branches["input"], 0.25))
     sizing_corner = kit.corner(stage1.SIZING_CORNER)
@@ -108,7 +111,7 @@ def run(folder, workers=4, timing=True):
             "noise_uv":       corner.noise["total_uv"],
             "current_ma":     currents[corner.name]["total_ma"],
             "psrr_db":        corner.psrr["psrr_db"],
-            "cm_phase_deg":   corner.cm["phase_deg"],
+            "cm_phase_deg":   corner.cm["probe_phase_deg"],
             "gain_error_pct": abs(worst_region[1] - 2) / 2 * 100,
             "rc_match_pct":   switch.mismatch_pct,
             "source_ratio":   branches["source"].current_ua / branches["tail"].current_ua,
@@ -127,7 +130,7 @@ def run(folder, workers=4, timing=True):
                          "ota_fingers": fingers}
 
     gain_corner = stage1.worst(nominal, key=lambda corner: corner.swing_gain_db, higher_is_worse=False)
-    half_corner = stage1.worst(nominal, key=lambda corner: min(corner.gains_db.values()), higher_is_worse=False)
+    phase_corner = stage1.worst(nominal, key=lambda corner: corner.phase_deg, higher_is_worse=False)
     settle_corner = stage1.worst(nominal, key=lambda corner: corner.settling["total_ns"])
     shrunk_corner = stage1.worst(faulted, key=lambda corner: corner.settling["total_ns"])
     return {
@@ -149,8 +152,8 @@ def run(folder, workers=4, timing=True):
         "verdict": {
             "swing_gain_corner":   gain_corner.name,
             "swing_gain_db":       gain_corner.swing_gain_db,
-            "half_gain_corner":    half_corner.name,
-            "half_gain_db":        min(half_corner.gains_db.values()),
+            "phase_corner":        phase_corner.name,
+            "phase_deg":           phase_corner.phase_deg,
             "reaches_81":          gain_corner.swing_gain_db >= 81.0,
             "settling_corner":     settle_corner.name,
             "settling_ns":         settle_corner.settling["total_ns"],
@@ -163,6 +166,7 @@ def run(folder, workers=4, timing=True):
             "SENSE_F", "REFRESH_F", "CONTROL_WIRING_F", "BIAS_LINE_F", "BIAS_DECOUPLE_F", "BIAS_DIODE_UA",
             "COUPLING_PCT", "SWITCH_NOISE_UV", "NODE_WIRING_F", "SWITCH_OHM", "TOP_OHM", "BOOST_RATIO",
             "REPLICA_SCALE", "INTERNAL_SHARE", "BUFFER_SHARE", "PLAIN_SWITCHES", "WINDOW_NS", "DECISION_NS",
+            "NEXT_EXTRA_F",
             "ACCURACY", "STEP_SIDE", "PRECHARGE", "SWING")},
     }
 

@@ -1,0 +1,188 @@
+# ==============================================================================
+# fullota.py  Full OTA sizes, netlist and loop benches for the study
+# ==============================================================================
+
+import dataclasses
+import math
+from pathlib import Path
+
+from alrune import loop, operating, spice
+from alrune.compiler.description import load
+from alrune.compiler.netlister import netlist
+from alrune.design import gmid, kit
+from alrune.spice import BenchError
+
+ROOT     = Path(__file__).resolve().parents[2]
+OTA      = ROOT / "cells" / "ota.toml"
+AMP      = ROOT / "cells" / "ota_amp.toml"
+LOOPGAIN = ROOT / "benches" / "loopgain.sp"
+OTA_OP   = ROOT / "benches" / "ota_op.sp"
+TIMEOUT  = 300
+
+FINGER_MAX = 10.0
+IBIAS_UA   = 20.0
+FEED_GAIN  = 1.05
+
+# Each cascode bias diode has its gate this far beyond the gate of the cascode
+# it biases, at no body bias, which leaves the sources and sinks about 0.25 V
+# above their saturation voltage at ss_hot.
+PCAS_LIFT_V = 0.80
+NCAS_LIFT_V = 0.635
+
+
+MAIN = {
+    "MIP": "input",  "MIN": "input",  "MQP": "icascode", "MQN": "icascode", "MT": "tail",
+    "MSP": "source", "MSN": "source", "MCP": "pcascode", "MCN": "pcascode",
+    "MNP": "ncascode", "MNN": "ncascode", "MKP": "sink", "MKN": "sink",
+}
+SINK_FINGERS   = ("MB1", "MB2", "MB4")
+SOURCE_FINGERS = ("MB3", "MB6", "MB8")
+
+
+@dataclasses.dataclass(frozen=True)
+class Size:
+    device: str
+    w:      float
+    l:      float
+    ng:     int
+
+
+# VBQ, the gate of the input cascodes, sits one diode above VBN2
+VBQ_DIODE = Size("sg13_hv_nmos", 20.0, 1.0, 2)
+
+
+# ------------------------------------------------------------------------------
+# Sizes
+# ------------------------------------------------------------------------------
+
+def _split(branch, feed_ua):
+    """Main device and bias device as whole fingers of one width."""
+    ratio = branch.current_ua / feed_ua
+    bias_fingers = math.ceil(branch.w_um / (FINGER_MAX * ratio))
+    fingers = round(ratio * bias_fingers)
+    finger = round(branch.w_um / fingers, 2)
+    return (Size(branch.device, round(finger * fingers, 2), branch.l_um, fingers),
+            Size(branch.device, round(finger * bias_fingers, 2), branch.l_um, bias_fingers))
+
+
+def density_at(table, length, vgs):
+    """Current density at a gate voltage, interpolated along the table's curve."""
+    curve = table.curve(length)
+    for low, high in zip(curve, curve[1:]):
+        if low.vgs_v <= vgs <= high.vgs_v:
+            share = (vgs - low.vgs_v) / (high.vgs_v - low.vgs_v)
+            return low.id_ua_um + share * (high.id_ua_um - low.id_ua_um)
+    raise BenchError(f"{table.device} {table.corner} L {length} um: {vgs:.3f} V outside the sweep")
+
+
+def _diode(branch, lift, corner):
+    """Cascode bias diode whose gate sits lift volts beyond the cascode's."""
+    table = gmid.load(branch.device, corner)
+    density = density_at(table, branch.l_um, table.at(branch.l_um, branch.gm_id).vgs_v + lift)
+    width = round(IBIAS_UA * FEED_GAIN / density, 2)
+    return Size(branch.device, width, branch.l_um, max(1, math.ceil(width / FINGER_MAX)))
+
+
+def amp_sizes(branches, corner="ss_hot"):
+    """Every MOS instance of ota_amp from the sized branches."""
+    sink, sink_bias = _split(branches["sink"], IBIAS_UA)
+    source, source_bias = _split(branches["source"], IBIAS_UA * FEED_GAIN)
+    tail = branches["tail"]
+    tail_finger = round(tail.w_um / tail.ng, 2)
+    tail_fingers = max(1, round(tail.ng * IBIAS_UA * FEED_GAIN / tail.current_ua))
+
+    sizes = {}
+    for name, branch in MAIN.items():
+        chosen = branches[branch]
+        sizes[name] = Size(chosen.device, chosen.w_um, chosen.l_um, chosen.ng)
+    sizes.update({name: sink for name in ("MKP", "MKN")})
+    sizes.update({name: source for name in ("MSP", "MSN")})
+    sizes.update({name: sink_bias for name in SINK_FINGERS})
+    sizes.update({name: source_bias for name in SOURCE_FINGERS})
+    sizes["MB5"] = _diode(branches["pcascode"], PCAS_LIFT_V, corner)
+    sizes["MB7"] = _diode(branches["ncascode"], NCAS_LIFT_V, corner)
+    sizes["MB9"] = Size(tail.device, round(tail_finger * tail_fingers, 2), tail.l_um, tail_fingers)
+    sizes["MB10"] = VBQ_DIODE
+    return sizes
+
+
+def drawn_sizes(path=AMP):
+    """MOS sizes of the drawn ota_amp description."""
+    block = load(path)
+    return {instance.name: Size(instance.device, instance.w, instance.l, instance.ng)
+            for instance in block.instances if instance.ng}
+
+
+def differences(expected, drawn):
+    """Instances whose drawn size is not the study's, each as a line."""
+    lines = []
+    for name in sorted(set(expected) | set(drawn)):
+        if name not in drawn:
+            lines.append(f"{name}: not drawn")
+        elif name not in expected:
+            lines.append(f"{name}: drawn but not sized by the study")
+        else:
+            want, have = expected[name], drawn[name]
+            if (want.device, want.ng) != (have.device, have.ng) or not (
+                    math.isclose(want.w, have.w, abs_tol=1e-6) and math.isclose(want.l, have.l, abs_tol=1e-6)):
+                lines.append(f"{name}: drawn {have.w:g}/{have.l:g} ng {have.ng}, "
+                             f"sized {want.w:g}/{want.l:g} ng {want.ng}")
+    return lines
+
+
+# ------------------------------------------------------------------------------
+# Netlist with other sizes
+# ------------------------------------------------------------------------------
+
+def ota_netlist(sizes, path=OTA):
+    """The drawn ota block with the amplifier's MOS sizes replaced."""
+    block = load(path)
+    for cell in block.cells():
+        if cell.name != "ota_amp":
+            continue
+        for instance in cell.instances:
+            if instance.name in sizes:
+                size = sizes[instance.name]
+                if size.device != instance.device:
+                    raise BenchError(f"{instance.name} is a {instance.device}, not a {size.device}")
+                instance.w, instance.l, instance.ng = size.w, size.l, size.ng
+    return netlist(block, "alrune.design.fullota with the study's sizes")
+
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+def deck(bench, corner):
+    """A bench deck with the header that signoff puts in front of it."""
+    lines = Path(bench).read_text().splitlines()
+    mos, mos_section = kit.mos_library(corner)
+    cap, cap_section = kit.cap_library(corner)
+    header = [f".lib {mos} {mos_section}", f".lib {cap} {cap_section}", f".temp {corner.temp:g}",
+              f".param vdd={corner.vdd:g}", ".include cells.spice"]
+    return "\n".join(lines[:1] + header + lines[1:]) + "\n"
+
+
+def _run(folder, bench, corner, text, names):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "cells.spice").write_text(text)
+    values = spice.run(folder, "run", deck(bench, corner), names, kit.osdi_files(), TIMEOUT)
+    log = folder / "run.out"
+    log.replace(folder / "run.log")
+    return values
+
+
+def evaluate(folder, corner, sizes):
+    """Loop figures and saturation margin of the full OTA at one corner."""
+    folder = Path(folder)
+    text = ota_netlist(sizes)
+    swings = tuple(f"{name}_{index}" for index in (1, 2, 3) for name in ("swing", "vod"))
+    _run(folder / "loopgain", LOOPGAIN, corner, text, swings)
+    points, figures = loop.measure(folder / "loopgain")
+    figures["swings"] = {loop.swing_label(point.swing): dataclasses.asdict(point) for point in points}
+    _run(folder / "ota_op", OTA_OP, corner, text, swings)
+    found, lines = operating.read(folder / "ota_op" / "run.log")
+    worst = operating.smallest(operating.margins(found, lines))
+    figures.update(headroom_v=worst.headroom, headroom_device=worst.device,
+                   supply_ma=operating.supply_ma(found))
+    return figures

@@ -1,0 +1,224 @@
+# ==============================================================================
+# loop.py  Loop gain from double-injection probe sweeps
+# ==============================================================================
+
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+from alrune.spice import BenchError, parse
+
+SCALE  = "frequency"
+LOOPS  = ("dm", "cm")
+SWINGS = (-0.5, 0.0, 0.5)
+RUNS   = (1, 2, 3)
+
+
+@dataclass
+class Loop:
+    gain_db:    float
+    ugf_hz:     float
+    margin_deg: float
+
+
+@dataclass
+class Swing:
+    swing:        float
+    ota_gain_db:  float
+    loop_gain_db: float
+    beta:         float
+    dm:           Loop
+    cm:           Loop
+
+
+# ------------------------------------------------------------------------------
+# Reading
+# ------------------------------------------------------------------------------
+
+def read_sweep(path):
+    """Columns of an ngspice wrdata file, keyed by the names in its header row."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"loop file not found: {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].split():
+        raise BenchError(f"{path}: no header row")
+    names = lines[0].split()
+    doubled = sorted({name for name in names if names.count(name) > 1})
+    if doubled:
+        raise BenchError(f"{path}: column {', '.join(doubled)} appears twice")
+
+    rows = []
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if not fields:
+            continue
+        if len(fields) != len(names):
+            raise BenchError(f"{path}:{number}: {len(fields)} values under {len(names)} names")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"{path}:{number}: not a number in {line.strip()!r}") from None
+        if not all(math.isfinite(value) for value in row):
+            raise BenchError(f"{path}:{number}: value not finite")
+        rows.append(row)
+    if len(rows) < 2:
+        raise BenchError(f"{path}: {len(rows)} data rows, a sweep needs at least two")
+
+    table = np.array(rows)
+    columns = {name: table[:, index] for index, name in enumerate(names)}
+    frequency = column(columns, SCALE, path)
+    if not frequency[0] > 0 or not np.all(np.diff(frequency) > 0):
+        raise BenchError(f"{path}: frequencies are not positive and rising")
+    return columns
+
+
+def column(columns, name, where):
+    if name not in columns:
+        raise BenchError(f"{where}: no column {name}")
+    return columns[name]
+
+
+def phasor(columns, name, where):
+    return column(columns, f"{name}_re", where) + 1j * column(columns, f"{name}_im", where)
+
+
+def read_figures(path, names):
+    """Figures that the deck echoed into its log as 'name = value'."""
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"log not found: {path}")
+    return parse(path.read_text(), str(path), names)
+
+
+# ------------------------------------------------------------------------------
+# Loop gain
+# ------------------------------------------------------------------------------
+
+def loop_gain(tv, ti):
+    """Return ratio from the voltage- and current-injection ratios (Middlebrook)."""
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def injection_ratios(columns, loop, where):
+    """Tv = -vy/vx of the voltage run and Ti = iy/ix of the current run."""
+    vx, vy = phasor(columns, f"{loop}_vx", where), phasor(columns, f"{loop}_vy", where)
+    iy, ix = phasor(columns, f"{loop}_iy", where), phasor(columns, f"{loop}_ix", where)
+    if np.any(vx == 0) or np.any(ix == 0):
+        raise BenchError(f"{where}: {loop} probe sees zero on the network side")
+    return -vy / vx, iy / ix
+
+
+def feedback_factor(columns, where):
+    """Network feedback factor at the first point, OTA input loading included."""
+    vx = phasor(columns, "dm_vx", where)[0]
+    vs = phasor(columns, "dm_vs", where)[0]
+    if vx == 0:
+        raise BenchError(f"{where}: dm_vx is zero at the first point")
+    return abs(vs / vx)
+
+
+def unity_crossing(frequency, gain, where="loop"):
+    """Unity-gain frequency and phase margin, interpolated in log f and log |T|."""
+    magnitude = np.abs(gain)
+    if not np.all(np.isfinite(gain)) or np.any(magnitude == 0):
+        raise BenchError(f"{where}: loop gain is not finite and non-zero everywhere")
+    phase = np.degrees(np.unwrap(np.angle(gain)))
+    if abs(phase[0]) >= 90:
+        raise BenchError(f"{where}: loop gain starts at {phase[0]:.1f} deg, so the feedback is not negative")
+    if magnitude[0] <= 1:
+        raise BenchError(f"{where}: loop gain is below unity at {frequency[0]:g} Hz")
+
+    below = np.flatnonzero(magnitude <= 1)
+    if below.size == 0:
+        raise BenchError(f"{where}: loop gain stays above unity up to {frequency[-1]:g} Hz")
+    i = below[0]
+    fraction = -math.log(magnitude[i - 1]) / math.log(magnitude[i] / magnitude[i - 1])
+    ugf = math.exp(math.log(frequency[i - 1]) + fraction * math.log(frequency[i] / frequency[i - 1]))
+    margin = 180 + phase[i - 1] + fraction * (phase[i] - phase[i - 1])
+    return ugf, margin
+
+
+# ------------------------------------------------------------------------------
+# One swing
+# ------------------------------------------------------------------------------
+
+def analyse_loop(columns, loop, where):
+    gain = loop_gain(*injection_ratios(columns, loop, where))
+    ugf, margin = unity_crossing(column(columns, SCALE, where), gain, f"{where} {loop}")
+    return Loop(20 * math.log10(abs(gain[0])), ugf, margin)
+
+
+def analyse(columns, swing, where):
+    dm, cm = (analyse_loop(columns, loop, where) for loop in LOOPS)
+    beta = feedback_factor(columns, where)
+    if beta == 0:
+        raise BenchError(f"{where}: no feedback to the summing nodes")
+    return Swing(swing, dm.gain_db - 20 * math.log10(beta), dm.gain_db, beta, dm, cm)
+
+
+def check_operating_point(figures, index, tolerance=1e-3):
+    """Both outputs must sit at twice the swing, as the held summing nodes intend."""
+    target = 2 * figures[f"swing_{index}"]
+    for name in (f"vod_{index}", f"cm_vod_{index}"):
+        error = figures[name] - target
+        if not abs(error) < tolerance:
+            raise BenchError(f"{name} is {figures[name]:g} V, {1e3 * error:.2f} mV from {target:g} V")
+
+
+# ------------------------------------------------------------------------------
+# Figures over the swings
+# ------------------------------------------------------------------------------
+
+def swing_label(swing):
+    sign = "m" if swing < 0 else "p" if swing > 0 else ""
+    return f"{sign}{round(abs(swing) * 100):03d}"
+
+
+def lowest(swings, key):
+    """The swing with the smallest value of key, the first of equals."""
+    if not swings:
+        raise BenchError("no swings to pick from")
+    return min(swings, key=key)
+
+
+def figures(swings):
+    labels = sorted(swing_label(point.swing) for point in swings)
+    if labels != sorted(swing_label(swing) for swing in SWINGS):
+        raise BenchError(f"swings {', '.join(f'{point.swing:g}' for point in swings)} are not "
+                         f"{', '.join(f'{swing:g}' for swing in SWINGS)} V")
+
+    weakest = lowest(swings, lambda point: point.ota_gain_db)
+    values = {f"ota_gain_{swing_label(point.swing)}_db": point.ota_gain_db for point in swings}
+    values.update({
+        "ota_gain_db":         weakest.ota_gain_db,
+        "loop_gain_db":        weakest.loop_gain_db,
+        "beta_dc":             weakest.beta,
+        "dm_ugf_mhz":          lowest(swings, lambda point: point.dm.ugf_hz).dm.ugf_hz / 1e6,
+        "phase_margin_deg":    lowest(swings, lambda point: point.dm.margin_deg).dm.margin_deg,
+        "cm_gain_db":          lowest(swings, lambda point: point.cm.gain_db).cm.gain_db,
+        "cm_ugf_mhz":          lowest(swings, lambda point: point.cm.ugf_hz).cm.ugf_hz / 1e6,
+        "cm_phase_margin_deg": lowest(swings, lambda point: point.cm.margin_deg).cm.margin_deg,
+    })
+    return values
+
+
+def describe(point):
+    return (f"swing {point.swing:g} V: gain {point.ota_gain_db:.2f} dB, beta {point.beta:.4f}, "
+            f"dm ugf {point.dm.ugf_hz / 1e6:.1f} MHz, pm {point.dm.margin_deg:.1f} deg, "
+            f"cm ugf {point.cm.ugf_hz / 1e6:.1f} MHz, pm {point.cm.margin_deg:.1f} deg")
+
+
+def measure(folder):
+    """Every swing of one loopgain run folder and the figures over them."""
+    folder = Path(folder)
+    names = [f"{name}_{index}" for index in RUNS for name in ("swing", "vod", "cm_vod")]
+    log = read_figures(folder / "run.log", names)
+    swings = []
+    for index in RUNS:
+        check_operating_point(log, index)
+        path = folder / f"loop_{index}.txt"
+        swings.append(analyse(read_sweep(path), log[f"swing_{index}"], str(path)))
+    return swings, figures(swings)

@@ -21,6 +21,16 @@ drc, lvs and pex of the `signoff` command.
 | `hv_mirror_nmos` | interdigitated 1:1:1 sg13_hv_nmos mirror with dummies, isolated p-well, n-well and p+ substrate rings |
 | `hv_mirror_pmos` | interdigitated 1:1:1 sg13_hv_pmos mirror with dummies, n+ tap and p+ substrate rings |
 
+The blocks below list instances of cells and primitive devices. Their
+netlists are built and compared with the committed views, and they are
+judged by their testbenches on the schematic until their layouts exist.
+
+| Block       | Description                                                          |
+|-------------|----------------------------------------------------------------------|
+| `ota`       | folded-cascode OTA of stage 1, `ota_amp` and `ota_cmfb` joined       |
+| `ota_amp`   | NMOS input pair, tail, PMOS sources and cascodes, NMOS cascodes and sinks, bias generator fed by IBIAS |
+| `ota_cmfb`  | switched-capacitor CMFB on the tail gate and the PHI1 output short   |
+
 ## 2. Set-up
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic,
@@ -51,9 +61,14 @@ The targets below are used while designing.
 | `make hv-mismatch`    | Monte Carlo of the pair offsets and mirror ratios of the extracted and schematic HV MOS cells against a hand calculation (`SAMPLES=40`) |
 | `make bench-tiler`    | compile time of square MIM grids of 6, 10, 16 and 24 sites a side  |
 | `make gmid-tables`    | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner into the committed gm/Id tables `alrune/design/tables/*.csv` |
-| `make ota-search`     | half-circuit gain of every grid point of the OTA lengths at ss_hot, committed as `alrune/design/ota_search.csv` |
+| `make ota-search`     | loop figures of the full OTA at every grid point of the input gm/Id and the source and cascode sizes at ss_hot, committed as `alrune/design/ota_search.csv` |
 | `make sizing`         | the stage-1 sizing study: writes `alrune/design/stage1.json` and `doc/sizing.rst` from the tables and the kit's models |
 | `make signoff`        | `signoff run signoff/mdac.toml` alone                              |
+
+The OTA testbenches run on the schematic with `signoff sim signoff/mdac.toml
+BENCH --schematic`, where BENCH is `loopgain` (OTA gain at three swings,
+differential and common-mode loops), `ota_op` (smallest saturation margin and
+supply current) or `ota_openloop` (the open-loop reference of the gain).
 
 ## 4. Layout
 
@@ -65,9 +80,9 @@ The folders are arranged by what they produce.
 | `alrune/devices`  | cap_cmim unit, MOS finger rows, ring bands and shape helpers             |
 | `alrune/compiler` | description reader, MIM tiler, MOS cell builder, netlister, build command, layout fingerprints |
 | `alrune/checks`   | centroid coincidence, guard rings and summing-node coupling              |
-| `alrune/design`   | kit corners and coefficients, gm/Id tables, stage scaling, half-circuit sizing, settling, loop, PSRR and budget study, simulation time estimate |
+| `alrune/design`   | kit corners and coefficients, gm/Id tables, stage scaling, half-circuit and full-OTA sizing, settling, loop, PSRR and budget study, simulation time estimate |
 | `cells`           | placement descriptions and committed netlist views                       |
 | `signoff`         | sign-off configuration, locked limits, open items                        |
-| `benches`         | ngspice decks and their runners, the tiler benchmark (the batch runner itself is `alrune/spice.py`) |
+| `benches`         | ngspice decks and their post scripts, the tiler benchmark (the batch runner is `alrune/spice.py`, the loop and operating-point readers `alrune/loop.py` and `alrune/operating.py`) |
 | `tests`           | pytest, with `cases/`, `fixtures/` and `faults/`                         |
-| `doc`             | design review table, datasheets of `cap_array` and of the HV MOS cells, sizing report |
+| `doc`             | design review table, datasheets of `cap_array`, of the HV MOS cells and of the OTA, sizing report |
