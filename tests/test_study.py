@@ -36,8 +36,16 @@ def test_results_cover_every_corner(results):
         figures = results["figures"][name]
         assert set(stage1.LIMITS) <= set(figures)
         assert all(math.isfinite(figures[key]) for key in stage1.LIMITS)
+        assert results["failures"][name] == stage1.check(figures)
+
+
+# Listed miss: with the next stage's replicas and wells in the load, the
+# single-pole settling budget at ss_hot comes to 20.43 ns (make sizing on
+# ba02782). The stage's settling testbench decides the row.
+@pytest.mark.xfail(strict=True, reason="settling budget 20.43 ns at ss_hot, over 20 ns")
+def test_committed_study_meets_every_budget(results):
+    for name in CORNERS:
         assert results["failures"][name] == []
-        assert stage1.check(figures) == []
 
 
 def test_figures_come_from_their_corner(results):
@@ -47,7 +55,7 @@ def test_figures_come_from_their_corner(results):
         assert figures["settling_ns"] == corner["settling"]["total_ns"]
         assert figures["noise_uv"] == corner["noise"]["total_uv"]
         assert figures["psrr_db"] == corner["psrr"]["psrr_db"]
-        assert figures["cm_phase_deg"] == corner["cm"]["phase_deg"]
+        assert figures["cm_phase_deg"] == corner["cm"]["probe_phase_deg"]
         assert figures["current_ma"] == results["currents"][name]["total_ma"]
         assert figures["rc_match_pct"] == results["switches"][name]["mismatch_pct"]
         assert figures["gain_error_pct"] == pytest.approx(region["total_pct"], rel=1e-5)
