@@ -25,12 +25,14 @@ a second review, and a third table the faults D1 and D2 of a third review.
 
 Of the stage, only the C1/C2 MIM array (cell ``cap_array``), its reference
 cell ``cap_pair``, the HV MOS pairs and mirrors with their guard rings, the
-centroid and ring checks, the summing-node coupling measurement and the
-sizing study (doc/sizing.rst, made by ``make sizing``) are built, so most rows
-are still open. Figures quoted from the sizing study come from its run of
-``make sizing`` on commit e640d5e, recorded in doc/sizing.rst. They are
-estimates from its half circuit and budgets, and a row they concern stays open
-until its testbench runs on the extracted stage. The findings R1 to R10
+centroid and ring checks, the summing-node coupling measurement, the sizing
+study (doc/sizing.rst, made by ``make sizing``) and the OTA circuit with its
+schematic testbenches (doc/ota.rst) are built, so most rows are still open.
+Figures quoted from the sizing study come from its run of ``make sizing`` on
+commit ba02782, recorded in doc/sizing.rst, and OTA figures from ``signoff
+sim ... --schematic`` on commit c706380. They are estimates from budgets and
+schematics, and a row they concern stays open until its testbench runs on the
+extracted stage. The findings R1 to R10
 and their coverage today are listed in the table below.
 
 .. list-table::
@@ -63,8 +65,12 @@ and their coverage today are listed in the table below.
      - Open until the settling testbench runs. The sizing study's budget
        table (doc/sizing.rst, section 6) now sets the sizes of the resized
        plan: 260 uA per input device, PMOS sources at 650 uA (1.25 times the
-       520 uA tail, checked by the study's budget check), tau of 1.35 ns with
-       wcs capacitors and 17.14 ns in total at ss_hot, a margin of 2.86 ns.
+       520 uA tail, checked by the study's budget check). With the next
+       stage's replicas and wells in the load (F2 of the fourth review) and
+       tau taken from the full OTA's loop (1.65 ns at ss_hot), the
+       single-pole budget comes to 20.43 ns at ss_hot, 0.43 ns over the row,
+       and 17.88 ns at tt. The settling testbench decides the row, and
+       tests/test_study.py lists the budget as a miss.
    * - R3
      - Both summing nodes are held at VCM in PHI1, which leaves the OTA open
        loop. An offset of 0.34 mV times a gain of 7000 rails the outputs in
@@ -72,9 +78,11 @@ and their coverage today are listed in the table below.
        15 ns.
      - High
      - VOUTP is shorted to VOUTN in PHI1 while the CMFB holds the common mode
-       (Alrune Architecture, section 7.2).
-     - Open, issue to come. The settling testbench with a 3-sigma input
-       offset source and the residue_gain_mc row will cover it.
+       (Alrune Architecture, section 7.2). The short is the transmission gate
+       S7 and S8 of ``ota_cmfb`` (doc/ota.rst, section 5).
+     - Open until the settling testbench runs. The short is in the OTA's
+       netlist, and the settling testbench with a 3-sigma input offset source
+       and the residue_gain_mc row will cover it.
    * - R4
      - The MDAC samples through the input switch and the top-plate switch into
        2 pF with a time constant near 200 ps, while a comparator that tracks
@@ -99,15 +107,20 @@ and their coverage today are listed in the table below.
        0.5 V swing at all corners. The gain-boosted OTA is brought forward if
        the sizing study shows that the folded cascode falls short (Alrune
        Architecture, section 7.1).
-     - Open until the loop-gain and residue testbenches run. The sizing
-       study's verdict (section 5) is that the folded cascode reaches 81 dB at
-       a 0.5 V swing at all three corners within the current budget, with only
-       0.07 dB to spare at ss_hot (81.07 dB, lowest single half 80.53 dB), on a
-       half circuit with ideal bias. Its region budget (section 9) puts the
-       outer-region slope at 1.99810 at ss_hot, 0.095 % from 2. The capacitor term alone is
+     - Open until the residue testbench runs. The OTA is resized on the full
+       circuit (E2 below). The loopgain testbench gives 91.37 dB at ss_hot,
+       92.16 dB at ff_cold and 92.21 dB at tt at a 0.5 V swing per side, 10.4
+       dB above the 81 dB target. It also shows that the finite-gain error is
+       one over the loop gain, whose feedback factor at DC falls well below
+       C2 / (C1 + C2 + Cin) when the input gate-drain charge follows the
+       folding node. Input cascodes were added for that, and the loop gain is
+       now 82.4 to 82.9 dB (doc/ota.rst, section 7). The new R5 margin, from
+       the sizing study's region budget (section 9), puts the outer-region
+       slope at 1.99817 at ss_hot, 0.092 % from 2 against 0.1 %, with the
+       capacitor term at its 0.069 % allocation. The capacitor term alone is
        simulated on the extracted ``cap_array`` by ``make cap-mismatch``
        (tests/test_cap_mismatch.py), at 0.049 % for 3 sigma of the gain over
-       40 samples against the 0.069 % allowed.
+       40 samples.
    * - R6
      - A TopMetal1 summing wire that crosses a Metal5 bottom-plate wire adds
        0.2 to 0.36 fF per crossing by the kit's Magic coefficients (0.011 to
@@ -157,9 +170,15 @@ and their coverage today are listed in the table below.
        steady-state sources, and an antiphase differential probe pair drives
        the differential loop alone. Beta is measured in the same run (Alrune
        Architecture, section 8).
-     - Open, issue to come. A second simulation at one point will cover it
-       by comparing the OTA gain from the probe with the open-loop gain of
-       the same OTA under ideal DC feedback.
+     - Covered on the schematic by the loopgain testbench
+       (benches/loopgain.sp, benches/loopgain.py). It sets the summing nodes
+       and CMC through 1 GH inductors from their steady state, breaks the
+       differential loop with a probe pair in antiphase and the common-mode
+       loop with a pair in phase, runs each probe as a voltage and a current
+       injection, and measures beta in the same run. The second simulation,
+       tests/test_loop_reference.py, holds the probe's OTA gain at tt within
+       0.5 dB of the ota_openloop testbench, which drives the same netlist
+       with feedback at DC only. The two agreed within 0.001 dB on c706380.
    * - R9
      - A slow threshold ramp that resolves 1 mV needs about 400 conversions
        per sample, or 16,000 cycles over 40 samples at 0.8 s or more per
@@ -174,7 +193,7 @@ and their coverage today are listed in the table below.
        (section 12) timed small transients of the kit's HV devices and
        estimates the 2,000-cycle budget at more than ten times the 60-minute
        limit when the extracted stage holds one device per finger (about 680
-       devices), and at about the limit (67 minutes in the run on e640d5e)
+       devices), and at about the limit (69 minutes in the run on ba02782)
        even with parallel fingers merged into about 60 devices. The stage
        testbenches must therefore run on merged devices and fewer cycles
        than the plan's 2,000.
@@ -225,12 +244,14 @@ below.
      - The psrr testbench runs with fixed 3-sigma mismatch in the OTA input
        pair, sources, sinks and capacitors, in both signs, and reports the
        lowest PSRR.
-     - Not built yet (psrr testbench). The sizing study (section 8) estimates
-       the lowest PSRR over every sign of the 3-sigma terms at 68.1 dB at
-       ss_hot, set by the tail's answer to the common current split by the
-       mismatched input pair, with every PMOS bias line from VDDA and
-       decoupled to VDDA. The same source term with the gates decoupled to
-       VSSA gives about 52 dB.
+     - Not built yet (psrr testbench). The bias rule is built: in
+       ``ota_amp`` the PMOS lines VBP1 and VBP2 are made from VDDA and
+       decoupled to VDDA by 2 pF, and every NMOS line is made from VSSA and
+       decoupled to VSSA (doc/ota.rst, section 4). The sizing study (section
+       8) estimates the lowest PSRR over every sign of the 3-sigma terms at
+       71.7 dB at ss_hot, set by the tail's answer to the common current
+       split by the mismatched input pair. The same source term with the
+       gates decoupled to VSSA gives 56.6 dB.
    * - S2
      - No testbench measures the output common mode or the stability of the
        CMFB loop, and mismatch runs only at tt. An underdamped CMFB loop at
@@ -240,10 +261,12 @@ below.
      - The settling testbench applies a common-mode disturbance at all
        corners and fails when the output common mode rings, or ends PHI2
        outside a band around 1.65 V that the testbench states.
-     - Not built yet (settling testbench). The sizing study (section 7)
-       estimates the common-mode loop, with the CMFB on the tail gate, at
-       about 63 dB of loop gain, 31 to 39 MHz of unity-gain frequency and
-       83 degrees of phase margin at every corner.
+     - Loop part covered on the schematic, settling part not built yet. The
+       loopgain testbench breaks the common-mode loop between ``ota_amp`` and
+       ``ota_cmfb`` with a probe pair in phase and gives 72.0 to 73.3 dB of
+       loop gain, 31.0 to 40.2 MHz and 82.4 to 82.8 degrees of phase margin
+       at the three corners (doc/ota.rst, section 6). The settling testbench
+       with a common-mode disturbance and band is still to come.
    * - S3
      - The settling load is reset in PHI1, whereas a real next stage arrives
        charged for the previous residue. For a step from a -1 V to a +1 V
@@ -256,10 +279,10 @@ below.
        precharged to the opposite full-scale residue, and the slewing budget
        includes the extra charge per side.
      - Not built yet (settling testbench). The sizing study (section 6)
-       budgets the precharged stage-2 load of 1 pF per side at 2.12 ns at
-       ss_hot within the 17.14 ns total. With the input pair width divided by
-       4 the budget reaches 20.39 ns at ss_hot and stays under 20 ns at tt and
-       ff_cold, so ota_input_shrunk can be caught at ss_hot only.
+       budgets the precharged next stage, 1.3 pF per side with its replicas
+       and wells, at 2.75 ns at ss_hot within the 20.43 ns total. With the
+       input pair width divided by 4 the budget reaches 21.85 ns at ss_hot,
+       18.31 ns at tt and 14.99 ns at ff_cold.
    * - S4
      - The residue testbench turns three region slopes into one gain by no
        stated rule. A centre slope of 1.9995 with outer slopes of 1.9975
@@ -324,7 +347,44 @@ rules showed two faults (D1 and D2). They are listed in the table below.
        whole MDAC waits for the stage layout and stands in the open items as
        ``alrune:check:mdac_coupling``.
 
-5. Closing a Row
+5. Measurements Against the Plan
+================================
+
+The plan was held against simulations of the built parts after the sizing
+study. The finding that this project has acted on so far is listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - Key
+     - Failing case
+     - Severity
+     - Fix
+     - Coverage
+   * - E2
+     - The sizing study's half circuit gave 81.07 dB at ss_hot and a 0.5 V
+       swing per side. The full differential OTA at the same sizes, with a
+       real tail and the common-mode loop closed, gave 80.93 dB, under the
+       81 dB that the residue-gain budget needs. The study's replica bias ran
+       the sources and sinks about 1 % below their currents.
+     - Medium
+     - The OTA is resized on the full circuit until every corner holds 81 dB
+       (Alrune Architecture, section 7.2).
+     - Covered on the schematic. ``make ota-search`` runs the full OTA of
+       cells/ota.toml, with its bias generator, tail and CMFB, through the
+       loopgain and ota_op testbenches at ss_hot over 486 points of the input
+       gm/Id and the source and cascode sizes. Three sizings were tried on
+       the way, the first two in runs that are not committed: the study's
+       sizes with the bias generator (81.26 dB at ss_hot), longer cascodes
+       without input cascodes from a first full-OTA search (84.51 dB, but
+       73.8 dB of loop gain), and the chosen one with input cascodes (91.37
+       dB, from the committed search). The loopgain
+       testbench holds the chosen sizes at every corner (doc/ota.rst, section
+       6), and tests/test_fullota.py holds the drawn sizes equal to the
+       study's.
+
+6. Closing a Row
 ================
 
 A row moves from open to covered only when the test or run named in it exists
