@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alrune.spice import BenchError, parse
+from alrune.spice import BenchError, numbers, parse
 
 SCALE  = "frequency"
 LOOPS  = ("dm", "cm")
@@ -57,13 +57,7 @@ def read_sweep(path):
             continue
         if len(fields) != len(names):
             raise BenchError(f"{path}:{number}: {len(fields)} values under {len(names)} names")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise BenchError(f"{path}:{number}: not a number in {line.strip()!r}") from None
-        if not all(math.isfinite(value) for value in row):
-            raise BenchError(f"{path}:{number}: value not finite")
-        rows.append(row)
+        rows.append(numbers(fields, f"{path}:{number}", "data row"))
     if len(rows) < 2:
         raise BenchError(f"{path}: {len(rows)} data rows, a sweep needs at least two")
 

@@ -11,6 +11,17 @@ class BenchError(Exception):
     pass
 
 
+def numbers(fields, where, what="row"):
+    """Finite floats of one row of text fields."""
+    try:
+        values = [float(field) for field in fields]
+    except ValueError:
+        raise BenchError(f"{where}: unreadable {what} {' '.join(fields)!r}") from None
+    if not all(math.isfinite(value) for value in values):
+        raise BenchError(f"{where}: {what} not finite")
+    return values
+
+
 def parse(text, where, names):
     """The figures a deck echoes as 'name = value', every one present and finite."""
     values = {}

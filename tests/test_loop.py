@@ -282,7 +282,7 @@ BROKEN = {
     "missing log":       (lambda folder: (folder / "run.log").unlink(), "log not found"),
     "missing column":    (lambda folder: drop_column(folder / "loop_1.txt", "cm_ix_im"), "no column cm_ix_im"),
     "garbled number":    (lambda folder: edit(folder / "loop_3.txt", first_value(folder / "loop_3.txt", "dm_vy_re"),
-                                              "-1.99960x4612e+00"), "not a number"),
+                                              "-1.99960x4612e+00"), "unreadable data row"),
     "nan":               (lambda folder: edit(folder / "loop_3.txt", first_value(folder / "loop_3.txt", "dm_vx_im"),
                                               "nan"), "not finite"),
     "short row":         (lambda folder: edit(folder / "loop_2.txt", first_value(folder / "loop_2.txt", "cm_ix_im") + " \n",

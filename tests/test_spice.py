@@ -37,3 +37,11 @@ def test_time_out_fails(tmp_path):
 def test_broken_deck_fails(tmp_path):
     with pytest.raises(BenchError, match="ngspice failed"):
         spice.run(tmp_path, "divider", DECK.replace("r2 b 0 1k", "r2 b 0 zz"), ("half_v",))
+
+
+def test_numbers_of_a_row():
+    assert spice.numbers(["1", "-2.5e-3"], "here") == [1.0, -0.0025]
+    with pytest.raises(BenchError, match="here: unreadable row"):
+        spice.numbers(["1", "x"], "here")
+    with pytest.raises(BenchError, match="here: sweep row not finite"):
+        spice.numbers(["1", "inf"], "here", "sweep row")

@@ -99,12 +99,7 @@ def read_sweep(text, device, corner):
     for row in body:
         if len(row) != len(header):
             raise BenchError(f"{device} {corner.name}: short sweep row")
-        try:
-            values = [float(value) for value in row]
-        except ValueError:
-            raise BenchError(f"{device} {corner.name}: unreadable sweep row {' '.join(row)}") from None
-        if not all(math.isfinite(value) for value in values):
-            raise BenchError(f"{device} {corner.name}: sweep row not finite")
+        values = spice.numbers(row, f"{device} {corner.name}", "sweep row")
         vgs = values[0]
         for index, length in enumerate(lengths):
             found = dict(zip(QUANTITIES, values[1 + index * len(QUANTITIES):1 + (index + 1) * len(QUANTITIES)]))
