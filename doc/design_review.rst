@@ -178,7 +178,7 @@ and their coverage today are listed in the table below.
        injection, and measures beta in the same run. The second simulation,
        tests/test_loop_reference.py, holds the probe's OTA gain at tt within
        0.5 dB of the ota_openloop testbench, which drives the same netlist
-       with feedback at DC only. The two agreed within 0.001 dB on c706380.
+       with feedback at DC only. The two agreed within 0.002 dB on c706380.
    * - R9
      - A slow threshold ramp that resolves 1 mV needs about 400 conversions
        per sample, or 16,000 cycles over 40 samples at 0.8 s or more per

@@ -105,7 +105,7 @@ CMC      CMFB, tail gate                                 none      0.808   0.826
 
 MB1, MB2 and MB4 are four fingers of the sink, so the sinks carry 78 / 4
 times IBIAS. MB2 and MB4 run about 5 % above IBIAS because their drains sit
-1.3 V higher, and the five source fingers of MB3, MB6 and MB8 are counted for
+1 to 1.5 V higher, and the five source fingers of MB3, MB6 and MB8 are counted for
 that. The gates of MB5 and MB7 sit 0.8 V and 0.64 V beyond those of the
 cascodes they bias, at no body bias, which leaves the sources and sinks about
 0.2 V above saturation at every corner. Each decoupling capacitor is a 2 pF
@@ -173,7 +173,7 @@ ota_openloop testbench drives the inputs of the same netlist directly and
 holds the output difference with feedback that acts at DC only.
 tests/test_loop_reference.py runs both testbenches and holds each swing's
 gain within 0.5 dB. The ota_openloop figures are 92.21, 94.02 and 92.21 dB at
-tt on the same commit, equal to the probe's within 0.001 dB.
+tt on the same commit, equal to the probe's within 0.002 dB.
 
 7. Feedback Factor at DC
 ========================

@@ -9,6 +9,7 @@ from pathlib import Path
 import pytest
 
 from alrune import operating
+from alrune.design import stage1
 from alrune.spice import BenchError
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -124,3 +125,14 @@ def test_missing_log_fails(tmp_path):
     done = subprocess.run([sys.executable, str(POST), str(tmp_path)], capture_output=True, text=True)
     assert done.returncode != 0
     assert "headroom_v" not in done.stdout
+
+
+# ------------------------------------------------------------------------------
+# Hand comparison
+# ------------------------------------------------------------------------------
+
+def test_supply_of_the_recorded_run_by_hand():
+    # two 650 uA sources and four bias feeds of about 21 uA, at ss_hot a few % low
+    hand_ma = 2 * stage1.SOURCE_UA / 1e3 + 4 * 21e-3
+    figures, _ = operating.read(CASE)
+    assert operating.supply_ma(figures) == pytest.approx(hand_ma, rel=0.03)

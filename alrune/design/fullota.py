@@ -24,7 +24,7 @@ IBIAS_UA   = 20.0
 FEED_GAIN  = 1.05
 
 # Each cascode bias diode has its gate this far beyond the gate of the cascode
-# it biases, at no body bias, which leaves the sources and sinks about 0.25 V
+# it biases, at no body bias, which leaves the sources and sinks about 0.2 V
 # above their saturation voltage at ss_hot.
 PCAS_LIFT_V = 0.80
 NCAS_LIFT_V = 0.635
