@@ -154,22 +154,26 @@ def render(results):
     search = results.get("search")
     if search:
         parts.append(
-            f"The source length and the cascode lengths and gm/Id were chosen by ``make ota-search`` "
+            f"The input gm/Id, the source length and the cascode lengths and gm/Id were chosen by ``make ota-search`` "
             f"(``python -m alrune.design.search``). It ran the full OTA (cells/ota.toml with its bias, tail and "
             f"CMFB, sized as in section 4 of this report) through the loopgain and ota_op testbenches at ss_hot "
             f"over {search['points']} grid points. The {search['usable']} usable points have "
             f"{search['gain_min_db']:g} dB of OTA gain, {search['phase_min_deg']:g} degrees of differential and "
             f"common-mode phase margin and {search['headroom_min_v']:g} V of headroom, so the 81 dB target keeps "
-            "2 dB and the ff_cold phase margin about 5 degrees in hand. Of those, the point with the highest "
-            "differential unity-gain frequency is chosen, because settling is the tighter budget. The best points "
-            "are listed below, and the results are committed in alrune/design/ota_search.csv.\n")
+            "2 dB and the ff_cold phase margin about 5 degrees in hand. Of those, the point with the lowest "
+            "error from finite loop gain and incomplete settling is chosen. The finite-gain share is one over the "
+            "loop gain, and the settling share is what a single pole at the loop's unity-gain frequency leaves "
+            "of the window after the decision and the search's slewing allowance. The best points are listed "
+            "below, and the results are committed in alrune/design/ota_search.csv.\n")
         names = [f"{branch}_{name}" for branch, name, _ in grid.GRID]
         labels = tuple(f"{branch} {'L (um)' if name == 'l_um' else 'gm/Id'}" for branch, name, _ in grid.GRID)
-        rows = [[f"{row[name]:g}" for name in names] + [f(row["ota_gain_db"]), f(row["dm_ugf_mhz"], 1),
-                                                         f(row["phase_margin_deg"], 1), f(row["headroom_v"], 3),
+        rows = [[f"{row[name]:g}" for name in names] + [f(row["ota_gain_db"]), f(row["loop_gain_db"]),
+                                                         f(row["dm_ugf_mhz"], 1), f(row["phase_margin_deg"], 1),
+                                                         f(row["headroom_v"], 3), f(row["residue_error_pct"], 4),
                                                          "yes" if row["chosen"] else ""]
                 for row in search["rows"]]
-        parts.append(table(labels + ("OTA gain (dB)", "UGF (MHz)", "PM (deg)", "Headroom (V)", "Chosen"), rows))
+        parts.append(table(labels + ("OTA gain (dB)", "Loop gain (dB)", "UGF (MHz)", "PM (deg)", "Headroom (V)",
+                                     "Error (%)", "Chosen"), rows))
     parts.append(
         "Every finger is at most 10 um wide, inside the model's validity range. The feedback factor, input "
         "capacitance (pair Cgg with both overlaps plus "
@@ -191,9 +195,9 @@ def render(results):
         "probe pair opens the differential loop at the outputs, and the OTA gain is the loop gain at 100 Hz "
         "divided by the feedback factor measured in the same run. Each swing has both outputs at opposite "
         "ends (0.5 V per side is a 1 V output difference). The loop gain is listed too, because it sets the "
-        "finite-gain error of section 9. Its feedback factor at DC is well below C2 / (C1 + C2 + Cin), since "
-        "the folding node moves against the summing node by the input device's own gain and its gate-drain "
-        "charge adds to Cin.\n")
+        "finite-gain error of section 9. The feedback factor at DC of the same run is listed beside it. It "
+        "lies below the beta of section 4, which takes Cin from the half circuit, and doc/ota.rst section 7 "
+        "compares the two.\n")
     rows = []
     for name in corners:
         corner = data[name]
