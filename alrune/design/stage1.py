@@ -446,8 +446,8 @@ def residue_regions(loops, plan, tau, slewing):
     """Slope error of the centre and outer regions, all terms added.
 
     The finite-gain term is one over the full OTA's loop gain at the region's swing. That
-    loop gain already holds the feedback factor at DC, which the input devices' gate-drain
-    charge lowers well below C2 / (C1 + C2 + Cin).
+    loop gain already holds the feedback factor at DC with the OTA's own input loading,
+    which lies below C2 / (C1 + C2 + Cin) of the half circuit.
     """
     mismatch = scaling.mismatch_term(plan.stages[0].chosen_farad, plan.coefficient, plan.drawn_density)
     settle = math.exp(-max(0.0, WINDOW_NS - DECISION_NS - slewing) / (tau * 1e9))
