@@ -58,6 +58,8 @@ BAD = [
     ("bad_text_l.toml",             "bad_text_l.toml",             14, "positive"),
     ("bad_missing_ng.toml",         "bad_missing_ng.toml",         10, "'ng'"),
     ("bad_zero_ng.toml",            "bad_zero_ng.toml",            15, "at least 1"),
+    ("bad_wide_finger.toml",        "bad_wide_finger.toml",        13, "10.01 um fingers, above the 10 um"),
+    ("bad_short_l.toml",            "bad_short_l.toml",            14, "below 0.45 um (Gat.a3)"),
     ("bad_float_ng.toml",           "bad_float_ng.toml",           15, "at least 1"),
     ("bad_cap_ng.toml",             "bad_cap_ng.toml",             23, "unknown key 'ng'"),
     ("bad_cell_parameter.toml",     "bad_cell_parameter.toml",     28, "no parameter w"),
@@ -92,6 +94,12 @@ def test_every_fault_listed():
 # ------------------------------------------------------------------------------
 # Good blocks
 # ------------------------------------------------------------------------------
+
+def test_finger_width_and_length_at_their_limits():
+    block = load(CASES / "edge_finger.toml")
+    first = block.instances[0]
+    assert (first.w / first.ng, first.l) == (10.0, 0.45)
+
 
 def test_block():
     block = load(CASES / "good_block.toml")

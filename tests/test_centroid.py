@@ -607,3 +607,71 @@ def test_built_mos_cell_with_cut_gate_fails(tmp_path):
     code, output = run(path, gds)
     assert code == 1
     assert last_line(output).startswith("centroid: FAIL")
+
+
+# ------------------------------------------------------------------------------
+# Symmetric letter patterns
+# ------------------------------------------------------------------------------
+# Each pattern reads the same mirrored about its centre, or its second row is
+# the first reversed. With strip sharing chosen from left to right they came
+# out 85 to 255 nm off centroid.
+
+SYMMETRIC = [
+    ("hv_mirror_nmos", ["DABCCBAABCCBAD"]),
+    ("hv_pair_nmos",   ["DAABBABBABBAAD"]),
+    ("hv_pair_pmos",   ["DAAABBBBBBAAAD"]),
+    ("hv_pair_nmos",   ["DAABBBAD", "DABBBAAD"]),
+    ("hv_pair_pmos",   ["DAABBABD", "DBABBAAD"]),
+    ("hv_mirror_nmos", ["DABCD", "DCBAD"]),
+]
+
+
+def with_rows(tmp_path, cell, rows):
+    text = (ROOT / "cells" / f"{cell}.toml").read_text()
+    pattern = "\n".join(" ".join(row) for row in rows)
+    text, count = re.subn(r'rows   = """\n.*?"""', f'rows   = """\n{pattern}\n"""', text, flags=re.S)
+    assert count == 1
+    path = tmp_path / f"{cell}.toml"
+    path.write_text(text)
+    return path
+
+
+@pytest.mark.parametrize("cell, rows", SYMMETRIC)
+def test_symmetric_pattern_compiles_symmetric(tmp_path, cell, rows):
+    path = with_rows(tmp_path, cell, rows)
+    result = measure(path, build_mos(path, tmp_path / f"{cell}.gds"))
+    assert result.passed, result.problems
+    assert result.distance == 0.0
+
+
+def test_dummy_group_is_not_compared(tmp_path):
+    # D1 and D2 coincide, and the dummies of the two unequal rows sit 191 nm off
+    path = with_rows(tmp_path, "hv_pair_pmos", ["DBAAABBBAD", "DABBBAAABD"])
+    gds = build_mos(path, tmp_path / "hv_pair_pmos.gds")
+    result = measure(path, gds)
+    assert result.passed, result.problems
+    assert result.worst_pair == ("D1", "D2")
+    assert result.groups["VDDA"].dummy and result.groups["VDDA"].found == 4
+
+    code, output = run(path, gds)
+    assert code == 0, output
+    assert "dummies, not compared" in output
+    assert last_line(output).endswith("1 dummy group not compared")
+
+
+def test_matched_groups_off_still_fail(tmp_path):
+    path = with_rows(tmp_path, "hv_pair_pmos", ["DAABBD", "DAABBD"])
+    result = measure(path, build_mos(path, tmp_path / "hv_pair_pmos.gds"))
+    assert not result.passed
+    assert result.worst_pair == ("D1", "D2")
+    assert "centroids of D1 and D2" in result.problems[-1]
+
+
+def test_dummy_on_a_matched_drain_fails(tmp_path):
+    path = with_rows(tmp_path, "hv_pair_pmos", ["DABBAD"])
+    text = path.read_text().replace('[device.MD]\nd     = "VDDA"\ng     = "VDDA"\ns     = "VDDA"\nb     = "VDDA"',
+                                    '[device.MD]\nd     = "D1"\ng     = "D1"\ns     = "D1"\nb     = "D1"')
+    path.write_text(text)
+    result = measure(path, tmp_path / "absent.gds")
+    assert not result.passed
+    assert "D1 groups dummies and matched devices alike" in result.problems[0]

@@ -20,7 +20,7 @@ PAIR  = bench.FIGURES["hv_pair.sp"]
 GOOD  = ("i1_a = 0.000260002\ni2_a = 0.000259998\ndi_a = 4.0E-09\ndip_a = 4.25673E-06\n"
          "din_a = -4.24873E-06\nvidp_v = 0.001\nvidn_v = -0.001\n")
 KIT   = {"delvto": 0.007, "factuo": 0.005, "dl": 3e-9, "dw": 3e-9}
-PAIRS = bench.Geometry("sg13_hv_nmos", 12.5, 0.5, 20, [], "MA")
+PAIRS = bench.Geometry("sg13_hv_nmos", 6.25, 0.5, 40, [], "MA")
 TRIO  = bench.Geometry("sg13_hv_nmos", 5.0, 2.0, 4, [], "MB")
 
 
@@ -81,7 +81,7 @@ def test_missing_netlist_fails(tmp_path, capsys):
 
 def test_geometry_comes_from_the_description():
     shape = bench.geometry(ROOT / "cells" / "hv_pair_nmos.toml", "D1")
-    assert (shape.device, shape.width, shape.length, shape.fingers, shape.scaled) == ("sg13_hv_nmos", 12.5, 0.5, 20, "MA")
+    assert (shape.device, shape.width, shape.length, shape.fingers, shape.scaled) == ("sg13_hv_nmos", 6.25, 0.5, 40, "MA")
 
 
 # ------------------------------------------------------------------------------
@@ -101,17 +101,17 @@ def test_nominal_sensitivities():
 def test_hand_pair():
     # W L = 250 x 0.5 = 125 um2 and Id/gm = 260 uA / 4 mS = 65 mV. Per side:
     # Vt 7 / sqrt(125) = 0.62610 mV, beta 65 x 0.005 / sqrt(125) = 0.02907 mV,
-    # L 65 x 4 x 3 nm / 0.5 um / sqrt(20) = 0.34883 mV, W 65 x 3 nm / 12.5 um
-    # / sqrt(20) = 0.00349 mV. Times sqrt(2): 0.88544, 0.04111, 0.49332,
-    # 0.00493, so 1.01443 mV. One instance a side: L 1.56 x sqrt(2) = 2.20617,
+    # L 65 x 4 x 3 nm / 0.5 um / sqrt(40) = 0.24666 mV, W 65 x 3 nm / 6.25 um
+    # / sqrt(40) = 0.00493 mV. Times sqrt(2): 0.88544, 0.04111, 0.34883,
+    # 0.00698, so 0.95259 mV. One instance a side: L 1.56 x sqrt(2) = 2.20617,
     # W 65 x 3 nm / 250 um x sqrt(2) = 0.00110, so 2.37758 mV.
     nominal = {"id_ua": 260.0, "gm_ms": 4.0, "sens_l": -4.0, "sens_w": 1.0}
-    fingers = bench.hand_pair(KIT, PAIRS, nominal, 20)
+    fingers = bench.hand_pair(KIT, PAIRS, nominal, 40)
     assert fingers["vt_part_mv"] == pytest.approx(0.88544, abs=1e-5)
     assert fingers["beta_part_mv"] == pytest.approx(0.04111, abs=1e-5)
-    assert fingers["length_part_mv"] == pytest.approx(0.49332, abs=1e-5)
-    assert fingers["width_part_mv"] == pytest.approx(0.00493, abs=1e-5)
-    assert fingers["vos_sigma_mv"] == pytest.approx(1.01443, abs=1e-5)
+    assert fingers["length_part_mv"] == pytest.approx(0.34883, abs=1e-5)
+    assert fingers["width_part_mv"] == pytest.approx(0.00698, abs=1e-5)
+    assert fingers["vos_sigma_mv"] == pytest.approx(0.95259, abs=1e-5)
     device = bench.hand_pair(KIT, PAIRS, nominal, 1)
     assert device["length_part_mv"] == pytest.approx(2.20617, abs=1e-5)
     assert device["vos_sigma_mv"] == pytest.approx(2.37758, abs=1e-5)
@@ -177,7 +177,7 @@ def test_twenty_samples_of_every_cell(tmp_path):
     assert done.returncode == 0, done.stdout + done.stderr
     assert done.stdout.strip().splitlines()[-1].startswith("hv_mismatch: PASS")
 
-    # The per-instance dl draw averages over 20 fingers only when extracted.
+    # The per-instance dl draw averages over 40 fingers only when extracted.
     figures = dict(line.split(" = ") for line in done.stdout.splitlines() if " = " in line)
     extracted = float(figures["hv_pair_nmos.extracted.vos_sigma_mv"])
     assert extracted < float(figures["hv_pair_nmos.schematic.vos_sigma_mv"])

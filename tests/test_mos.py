@@ -76,6 +76,46 @@ def test_first_finger_turns_to_share():
     assert [strip.net for strip in islands[0].strips] == ["D1", "S", "Z"]
 
 
+def gate_centres(islands, length):
+    return [(finger.device.name, finger.x + length / 2) for island in islands for finger in island.fingers]
+
+
+def island_letters(islands):
+    return ["".join(finger.device.name for finger in island.fingers) for island in islands]
+
+
+@pytest.mark.parametrize("row", [[A, B, C, A, B], [A, A, B, C], [B, A, A, B, B, A, A, B, A]])
+def test_reversed_row_is_mirror_image(row):
+    forward = mos.plan_row(row, 500)
+    backward = mos.plan_row(row[::-1], 500)
+    width = forward[-1].right
+    assert backward[-1].right == width
+    assert gate_centres(backward, 500) == [(name, width - x) for name, x in reversed(gate_centres(forward, 500))]
+
+
+def test_mirror_row_breaks_both_sides_alike():
+    # left to right this gave [A B][C C B][A A B][C C B][A]
+    one, two, three = device("A", "G", "VSSA"), device("B", "D2", "VSSA"), device("C", "D3", "VSSA")
+    row = [one, two, three, three, two, one, one, two, three, three, two, one]
+    islands = mos.plan_row(row, 2000)
+    assert island_letters(islands) == ["AB", "CCB", "AA", "BCC", "BA"]
+    width = islands[-1].right
+    assert [(island.left, island.right) for island in islands] == \
+           [(width - island.right, width - island.left) for island in reversed(islands)]
+
+
+def test_centre_finger_with_two_nets_stands_alone():
+    # sharing the centre on one side only would move the B gate off centre
+    islands = mos.plan_row([A, B, A], 500)
+    assert island_letters(islands) == ["A", "B", "A"]
+    assert islands[1].left + islands[1].right == islands[-1].right
+
+
+def test_centre_dummy_shares_both_sides():
+    islands = mos.plan_row([DM, DM, DM], 500)
+    assert island_letters(islands) == ["DMDMDM"]
+
+
 @pytest.mark.parametrize("kind, short, least", [("sg13_hv_nmos", 445, 450), ("sg13_hv_pmos", 395, 400)])
 def test_channel_length_limit(kind, short, least):
     mos.check_size(kind, 1000, least)
@@ -184,3 +224,9 @@ def test_build_command_refuses_short_channel(tmp_path):
     assert done.returncode == 2
     assert "Gat.a3" in done.stderr
     assert not (tmp_path / "cell.gds").exists()
+
+
+def test_finger_width_limit():
+    mos.check_size("sg13_hv_nmos", mos.FINGER_MAX, 500)
+    with pytest.raises(mos.RowError, match="above the 10 um"):
+        mos.check_size("sg13_hv_nmos", mos.FINGER_MAX + 5, 500)

@@ -2,6 +2,8 @@
 # test_rings.py  Guard ring check on drawn and compiled rings
 # ==============================================================================
 
+import importlib.util
+import re
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -9,10 +11,14 @@ import klayout.db as kdb
 import pytest
 
 from alrune.checks.rings import measure, report
-from alrune.pdk import layer, layers
+from alrune.pdk import layer, layers, rule
 from check_helpers import BAD_GDS, CONTACT, DBU, ROOT, VIA, bad_gds, last_line, run_module
 
 CASES = ROOT / "tests" / "cases" / "rings"
+
+_spec = importlib.util.spec_from_file_location("nbulay_cases", CASES / "nbulay_cases.py")
+nbulay_cases = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(nbulay_cases)
 
 NMOS     = (("nwell", "VDDA", "VSSA"), ("psub", "VSUB", None))
 PMOS     = (("ntap", "VDDA", None), ("psub", "VSUB", None))
@@ -25,7 +31,8 @@ TWO_PSUB = (("psub", "VSUB", None), ("psub", "VSUB", None))
 # an Activ band with a Metal1 band over it and a row of Cont along every side,
 # tied from its west side by Via1, a Metal2 stub and Via2 to a Metal3 bus that
 # carries the net's pin label. An nwell ring is an NWell band holding an n+
-# tap, over nBuLay that covers the whole hole, with the p-well tap inside.
+# tap, over nBuLay that covers the hole and reaches 2 um under the band, with
+# the p-well tap inside.
 
 PITCH   = 1500
 LENGTH  = 500
@@ -35,6 +42,8 @@ WELL    = 3000
 STUB    = 400
 BUS     = 600
 UNUSED  = (max(number for number, _ in layers().values()) + 1, 0)
+
+BAND_NOTE = "ring 1 nwell VDDA nBuLay leaves {} um2 of the NWell band within 0.62 um of the hole uncovered (nmosi.d)"
 
 
 @dataclass
@@ -86,8 +95,11 @@ class Sheet:
             self.box("pSD", kdb.Box(x - 800, -2800, x + 800, 2800))
 
 
-def draw(path, name, rings, gates=6, outside=0, tie=None, nested=False):
-    """Draw a row of gates inside rings given innermost first as (kind, supply, well)."""
+def draw(path, name, rings, gates=6, outside=0, tie=None, nested=False, reach=WELL - 1000):
+    """Draw a row of gates inside rings given innermost first as (kind, supply, well).
+
+    reach is how far nBuLay runs under the NWell band from its hole, in dbu.
+    """
     tie = tie or {}
     sheet = Sheet(name, nested)
     p_type = rings[0][0] == "ntap"
@@ -120,7 +132,7 @@ def draw(path, name, rings, gates=6, outside=0, tie=None, nested=False):
         outer = kdb.Box(-hx - WELL, -hy - WELL, hx + WELL, hy + WELL)
         sheet.frame("NWell", outer, WELL)
         sheet.tap(outer.enlarged(-1000, -1000), False)
-        sheet.box("nBuLay", outer.enlarged(-1000, -1000))
+        sheet.box("nBuLay", outer.enlarged(reach - WELL, reach - WELL))
         bands["nwell"] = (outer, WELL)
         bands["n+ tap"] = (outer.enlarged(-1000, -1000), BAND)
         taps.append(("nwell", outer.enlarged(-1000, -1000), supply))
@@ -362,6 +374,32 @@ def test_nbulay_short_of_hole_fails(tmp_path):
     assert "of the NWell hole uncovered" in line
 
 
+@pytest.mark.parametrize("short, words", [(0, "rings: PASS"), (1, "rings: FAIL " + BAND_NOTE.format("0.365"))],
+                         ids=["at nmosi.d", "one grid step short"])
+def test_nbulay_reach_under_band(tmp_path, short, words):
+    reach = round((rule("nmosi.d") - short * rule("Grid")) / DBU)
+    drawing = draw(tmp_path / "nmos.gds", "ring_nmos", NMOS, reach=reach)
+    assert verdict(CASES / "nmos.toml", drawing.path).startswith(words)
+
+
+def test_nwell_band_narrower_than_nmosi_d_fails(tmp_path):
+    drawing = draw(tmp_path / "nmos.gds", "ring_nmos", NMOS)
+    outer, width = drawing.bands["nwell"]
+    hole = outer.enlarged(-width, -width)
+    edit(drawing.path, kdb.Box(outer.left - 300, outer.bottom - 300, hole.left - 615, outer.top + 300), cut=("NWell",))
+    line = verdict(CASES / "nmos.toml", drawing.path)
+    assert "ring 1 nwell VDDA NWell band is narrower than 0.62 um next to the hole, 0.081 um2 short (nmosi.d)" in line
+
+
+def test_missing_nbulay_fails(tmp_path):
+    drawing = draw(tmp_path / "nmos.gds", "ring_nmos", NMOS)
+    move(drawing.path, "nBuLay", UNUSED)
+    line = verdict(CASES / "nmos.toml", drawing.path)
+    assert line.startswith("rings: FAIL ring 1 nwell VDDA nBuLay leaves 285.000 um2 of the NWell hole uncovered")
+    assert "of the NWell band within 0.62 um of the hole uncovered (nmosi.d)" in line
+    assert "ring 1 p+ tap VSSA lies outside nBuLay" in line
+
+
 def test_ntap_hole_outside_nwell_fails(tmp_path):
     drawing = draw(tmp_path / "pmos.gds", "ring_pmos", PMOS)
     outer, _ = drawing.bands["ntap"]
@@ -571,8 +609,18 @@ def test_compiled_wrong_supply_fails(compiled, tmp_path):
     assert "ring 2 psub VSUB is tied to S, not VSUB" in line
 
 
-@pytest.mark.parametrize("name, words", [("pSD", "ring 2 psub VSUB not found"),
-                                         ("NWell", "ring 1 nwell VDDA not found")])
+@pytest.mark.parametrize("case, cell, area", [("slot", "hv_pair_nmos", "0.620"), ("hole_only", "hv_mirror_nmos", None)])
+def test_compiled_nbulay_short_of_band_fails(compiled, tmp_path, case, cell, area):
+    gds = nbulay_cases.write(case, compiled[cell], tmp_path / f"{cell}.gds")
+    problems = measure(ROOT / "cells" / f"{cell}.toml", gds).problems
+    found = [re.sub(r"\d+\.\d{3} um2", "{} um2", problem) for problem in problems]
+    assert found == [BAND_NOTE], problems
+    assert area is None or f"leaves {area} um2" in problems[0]
+
+
+@pytest.mark.parametrize("name, words", [("pSD",    "ring 2 psub VSUB not found"),
+                                         ("NWell",  "ring 1 nwell VDDA not found"),
+                                         ("nBuLay", "ring 1 nwell VDDA nBuLay leaves")])
 def test_compiled_wrong_layer_fails(compiled, tmp_path, name, words):
     gds = copy_of(compiled, "hv_mirror_nmos", tmp_path)
     move(gds, name, UNUSED)

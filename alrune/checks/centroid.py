@@ -56,6 +56,7 @@ class Group:
     net:      str
     expected: int
     units:    list = field(default_factory=list)
+    dummy:    bool = False
 
     @property
     def found(self):
@@ -87,10 +88,11 @@ class Result:
 
     @property
     def centre(self):
-        if not self.units:
+        units = [unit for unit in self.units if not self.groups[unit.net].dummy] or self.units
+        if not units:
             return None
-        return (sum(unit.x for unit in self.units) / len(self.units),
-                sum(unit.y for unit in self.units) / len(self.units))
+        return (sum(unit.x for unit in units) / len(units),
+                sum(unit.y for unit in units) / len(units))
 
 
 # ------------------------------------------------------------------------------
@@ -108,7 +110,7 @@ def _load_description(description):
 
 def _expected_groups(description):
     try:
-        return dict(description.expected_groups())
+        return dict(description.expected_groups()), description.dummy_groups()
     except spec.DescriptionError as error:
         raise CheckError(f"bad description {error}") from error
     except (KeyError, ValueError, TypeError, AttributeError) as error:
@@ -296,7 +298,7 @@ class _Drains:
 # ------------------------------------------------------------------------------
 
 def _worst_pair(groups):
-    placed = sorted((group.net, group.centroid) for group in groups.values() if group.units)
+    placed = sorted((group.net, group.centroid) for group in groups.values() if group.units and not group.dummy)
     worst, distance = None, 0.0
     for first in range(len(placed)):
         for second in range(first + 1, len(placed)):
@@ -312,7 +314,7 @@ def measure(description, gds_path):
     try:
         description = _load_description(description)
         result.name = description.name
-        expected = _expected_groups(description)
+        expected, dummies = _expected_groups(description)
         if description.is_mos:
             result.kind, terminal = "gate", "drain"
             gather, classify = _extract_gates, _Drains(description, expected)
@@ -330,7 +332,7 @@ def measure(description, gds_path):
         return result
 
     for net, count in expected.items():
-        result.groups[net] = Group(net, count)
+        result.groups[net] = Group(net, count, dummy=net in dummies)
 
     # Units in position order, so unlabelled nets are numbered the same every run
     name = _Names(labels)
@@ -382,7 +384,8 @@ def report(result):
             x, y = group.centroid
             lines.append(f"group {group.net:<{width}}  {counts:>7} {result.kind}s  "
                          f"centroid {x * result.dbu:11.4f} {y * result.dbu:11.4f} um  "
-                         f"offset {x - centre[0]:+9.2f} {y - centre[1]:+9.2f} dbu")
+                         f"offset {x - centre[0]:+9.2f} {y - centre[1]:+9.2f} dbu"
+                         + ("  dummies, not compared" if group.dummy else ""))
         else:
             lines.append(f"group {group.net:<{width}}  {counts:>7} {result.kind}s  "
                          f"centroid {'-':>11} {'-':>11} um  offset {'-':>9} {'-':>9} dbu")
@@ -394,8 +397,10 @@ def report(result):
         lines.append("worst pair none, one group only")
 
     if result.passed:
+        dummies = sum(group.dummy for group in result.groups.values())
         lines.append(f"centroid: PASS {len(result.groups)} groups, {_count(len(result.units), result.kind)}, "
-                     f"worst pair {result.distance:.2f} dbu within {LIMIT:g} dbu")
+                     f"worst pair {result.distance:.2f} dbu within {LIMIT:g} dbu"
+                     + (f", {_count(dummies, 'dummy group')} not compared" if dummies else ""))
     else:
         lines.append("centroid: FAIL " + "; ".join(result.problems))
     return "\n".join(lines)

@@ -9,7 +9,7 @@ import klayout.db as kdb
 
 from alrune.checks import LOAD_ERRORS, command_line, flat_region, label_nets, load_description, top_labels
 from alrune.devices.geometry import LayoutReadError, read_layout
-from alrune.pdk import KitError, layer
+from alrune.pdk import KitError, layer, rule
 
 USAGE = ("usage: python3 -m alrune.checks.rings DESCRIPTION.toml LAYOUT.gds "
          "[DESCRIPTION.toml LAYOUT.gds ...]")
@@ -270,6 +270,18 @@ def _nwell(cell, guard, tap, polygon, pools):
     bare = hole - cell.nbulay
     if not bare.is_empty():
         guard.notes.append(f"nBuLay leaves {cell.um2(bare):.3f} um2 of the NWell hole uncovered")
+
+    # NWell AND nBuLay unbroken and nmosi.d wide round the hole
+    reach = rule("nmosi.d")
+    near = hole.sized(round(reach / cell.dbu)) - hole
+    short = near - well
+    if not short.is_empty():
+        guard.notes.append(f"NWell band is narrower than {reach:g} um next to the hole, "
+                           f"{cell.um2(short):.3f} um2 short (nmosi.d)")
+    bare = (near & well) - cell.nbulay
+    if not bare.is_empty():
+        guard.notes.append(f"nBuLay leaves {cell.um2(bare):.3f} um2 of the NWell band within {reach:g} um "
+                           f"of the hole uncovered (nmosi.d)")
 
     # n+ tap in the NWell band
     chosen = _pick(pools[NDIFF], 1, within=well)

@@ -10,6 +10,9 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+from alrune.devices import mos
+from alrune.pdk import rule
+
 UNIT_DEVICE = "cap_cmim"
 MOS_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
 PRIMITIVES  = MOS_DEVICES + (UNIT_DEVICE,)
@@ -151,6 +154,17 @@ class Description:
                 net = site.device.d if self.is_mos else site.device.bottom
                 counts[net] = counts.get(net, 0) + 1
         return counts
+
+    def dummy_groups(self):
+        """Nets that group only dummies, so no centroid is compared on them."""
+        nets = {}
+        for device in self.devices.values():
+            net = device.d if self.is_mos else device.bottom
+            nets.setdefault(net, set()).add(device.dummy)
+        shared = sorted(net for net, kinds in nets.items() if kinds == {True, False})
+        if shared:
+            raise DescriptionError(self.path, 0, f"{', '.join(shared)} groups dummies and matched devices alike")
+        return {net for net, kinds in nets.items() if kinds == {True}}
 
     def fingers(self):
         """Units or fingers of every active device, dummies left out."""
@@ -643,6 +657,15 @@ def _primitive(entry, name):
         shown = json.dumps(ng, default=str)
         raise entry.error(entry.line("ng"),
                           f"ng = {shown} in instance {name} must be a whole number of fingers, at least 1")
+
+    least = rule(mos.MIN_L[device])
+    if round(l * 1000) < round(least * 1000):
+        raise entry.error(entry.line("l"), f"l = {l:g} in instance {name} is below {least:g} um "
+                                           f"({mos.MIN_L[device]}) for {device}")
+    if w * 1000 / ng > mos.FINGER_MAX + 1e-6:
+        raise entry.error(entry.line("w"), f"w = {w:g} in {ng} fingers of instance {name} gives "
+                                           f"{w / ng:.4g} um fingers, above the {mos.FINGER_MAX / 1000:g} um "
+                                           f"of the {device} model")
     return device, w, l, ng, MOS_PINS
 
 

@@ -12,8 +12,11 @@ from dataclasses import dataclass, field
 from alrune.devices.geometry import nm
 from alrune.pdk import rule
 
-MOS_TYPES = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
-MIN_L     = {"sg13_hv_nmos": "Gat.a3", "sg13_hv_pmos": "Gat.a4"}
+MOS_TYPES  = {"sg13_hv_nmos": "n", "sg13_hv_pmos": "p"}
+MIN_L      = {"sg13_hv_nmos": "Gat.a3", "sg13_hv_pmos": "Gat.a4"}
+
+# The kit's HV model is specified for fingers up to 10 um wide
+FINGER_MAX = 10000
 
 
 # ------------------------------------------------------------------------------
@@ -78,34 +81,107 @@ class Island:
     strips:  list = field(default_factory=list)
 
 
-def _orient(device, following):
-    """Left and right nets of a finger, so that its right strip can be shared."""
-    first, second = device.s, device.d
-    if following is not None and not following.dummy and not device.dummy:
-        if first in (following.d, following.s) and second not in (following.d, following.s):
-            first, second = second, first
-    return first, second
+def _nets(device, flipped):
+    return (device.d, device.s) if flipped else (device.s, device.d)
+
+
+def _options(device):
+    return (False,) if device.s == device.d else (False, True)
+
+
+def _joins(first, first_right, second, second_left):
+    return first.dummy == second.dummy and first_right == second_left
+
+
+def _preferred(device, following):
+    """Source on the left unless only the source can be shared to the right."""
+    if following is None or following.dummy or device.dummy:
+        return False
+    return device.s in (following.d, following.s) and device.d not in (following.d, following.s)
+
+
+def _chain(devices):
+    """Orientation of each finger with the fewest island breaks."""
+    count = len(devices)
+    if not count:
+        return []
+
+    # breaks from each finger to the end, by its orientation
+    after = [dict.fromkeys(_options(device), 0) for device in devices]
+    for index in range(count - 2, -1, -1):
+        device, following = devices[index], devices[index + 1]
+        for flipped in after[index]:
+            right = _nets(device, flipped)[1]
+            after[index][flipped] = min(
+                (0 if _joins(device, right, following, _nets(following, turn)[0]) else 1) + rest
+                for turn, rest in after[index + 1].items())
+
+    # left to right, sharing first, then the preferred orientation
+    chosen = []
+    for index, device in enumerate(devices):
+        following = devices[index + 1] if index + 1 < count else None
+        preferred = _preferred(device, following)
+
+        def cost(flipped):
+            step = 0
+            if chosen:
+                right = _nets(devices[index - 1], chosen[-1])[1]
+                step = 0 if _joins(devices[index - 1], right, device, _nets(device, flipped)[0]) else 1
+            return (step + after[index][flipped], step, flipped != preferred)
+
+        chosen.append(min(after[index], key=cost))
+    return chosen
+
+
+def _mirrored(flips):
+    return [not flipped for flipped in reversed(flips)]
+
+
+def _orientations(devices):
+    """Finger orientations that keep a row's mirror symmetry in its islands.
+
+    A row is planned in the direction whose device names sort first and
+    mirrored back, so a row and its reverse get mirror images. A row that
+    reads the same both ways is planned on its left half and mirrored. Its
+    centre finger, when it has two nets, stands alone, because sharing one
+    side only would break the symmetry. Returns the flips and the indices
+    that start an island whatever the nets allow.
+    """
+    names = [device.name for device in devices]
+    if names != names[::-1]:
+        if names <= names[::-1]:
+            return _chain(devices), set()
+        flips, _ = _orientations(devices[::-1])
+        return _mirrored(flips), set()
+
+    half = len(devices) // 2
+    if len(devices) % 2 == 0:
+        flips = _chain(devices[:half])
+        return flips + _mirrored(flips), set()
+
+    centre = devices[half]
+    if centre.s == centre.d:
+        flips = _chain(devices[:half + 1])
+        return flips + _mirrored(flips[:half]), set()
+    flips = _chain(devices[:half])
+    return flips + [False] + _mirrored(flips), {half, half + 1}
 
 
 def plan_row(devices, length):
     """Islands of a row, from its devices in finger order, with x from 0."""
+    flips, breaks = _orientations(devices)
     islands = []
-    x = 0
     previous = None
-    for index, device in enumerate(devices):
-        following = devices[index + 1] if index + 1 < len(devices) else None
-        shared = (previous is not None and previous.device.dummy == device.dummy
-                  and previous.right in (device.d, device.s))
+    for index, (device, flipped) in enumerate(zip(devices, flips)):
+        left, right = _nets(device, flipped)
+        shared = (previous is not None and index not in breaks
+                  and _joins(previous.device, previous.right, device, left))
 
         if shared:
-            left = previous.right
-            right = device.s if left == device.d else device.d
             gate = islands[-1].right + STRIP_INNER - STRIP_END
         else:
-            if islands:
-                x = islands[-1].right + ISLAND_GAP
+            x = islands[-1].right + ISLAND_GAP if islands else 0
             islands.append(Island(x, x))
-            left, right = _orient(device, following)
             gate = x + STRIP_END
             islands[-1].strips.append(Strip(left, gate - CONT_GATE - CONT // 2))
 
@@ -136,4 +212,7 @@ def check_size(device_type, width, length):
         raise RowError(f"L = {length / 1000:g} um is below {least} um ({MIN_L[device_type]}) for {device_type}")
     if length < CONT + 2 * POLY_CONT:
         raise RowError(f"L = {length / 1000:g} um cannot hold a gate contact")
+    if width > FINGER_MAX:
+        raise RowError(f"finger width {width / 1000:g} um is above the {FINGER_MAX / 1000:g} um "
+                       f"of the {device_type} model")
     contact_rows(width)
