@@ -146,17 +146,20 @@ and their coverage today are listed in the table below.
        or groups and passes.
      - Medium
      - Each ring layer is tested alone, with contacts on every side and
-       nBuLay under the hole. The expected rings and groups, with their
-       counts, come from the placement description (Alrune Architecture,
-       section 9).
+       nBuLay under the hole and under the NWell band. The expected rings
+       and groups, with their counts, come from the placement description
+       (Alrune Architecture, section 9).
      - Covered by ``make check-rings`` (alrune/checks/rings.py) and
        tests/test_rings.py. Each ring layer is tested on its own, the
        expected rings and guarded gate counts come from the description, and
        the test cases of a cut diffusion under intact Metal1, a cut NWell
        bridged by Metal1 and a wrong layer number all fail, as do a missing
-       or garbled GDS. The centroid check (``make check-centroid``) takes its
-       groups from the description for MIM units and, by drain net, for MOS
-       gates, and fails on zero units or a wrong layer (tests/test_centroid.py).
+       or garbled GDS. An n-well ring also needs nBuLay under the NWell band
+       for nmosi.d (0.62 um) next to the hole (E3 below). The centroid check
+       (``make check-centroid``) takes its groups from the description for
+       MIM units and, by drain net, for MOS gates, compares the matched
+       groups only (E5 below), and fails on zero units or a wrong layer
+       (tests/test_centroid.py).
        The planted fault ``ring_segment_removed`` leaves the east side out of
        the p+ substrate ring of ``hv_pair_nmos`` and is caught by the ring
        check in the fault run of ``signoff run``.
@@ -351,7 +354,9 @@ rules showed two faults (D1 and D2). They are listed in the table below.
 ================================
 
 The plan was held against simulations of the built parts after the sizing
-study. The finding that this project has acted on so far is listed below.
+study, and the layout checks against a random draw of variants of the four
+MOS cells (seed 20261220, on commit eca4435). The findings that this project
+has acted on so far are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -383,6 +388,52 @@ study. The finding that this project has acted on so far is listed below.
        testbench holds the chosen sizes at every corner (doc/ota.rst, section
        6), and tests/test_fullota.py holds the drawn sizes equal to the
        study's.
+
+   * - E3
+     - The ring check passed an n-well ring with a 1 um slot in nBuLay under
+       the west NWell band of hv_pair_nmos, and one with nBuLay drawn to the
+       NWell hole only in hv_mirror_nmos, because it asked only that nBuLay
+       cover the hole. The isolated p-well then meets the substrate under the
+       well wall, and the kit's DRC deck has no rule for the second layout.
+     - Medium
+     - An n-well ring passes only when NWell AND nBuLay is at least nmosi.d
+       (0.62 um, SG13G2 Layout Rules, section on the isolated nmos) wide
+       next to the hole all round (Alrune Architecture, section 9).
+     - Covered by tests/test_rings.py. tests/cases/rings/nbulay_cases.py
+       cuts both layouts into cells built by the compiler, and both fail, as
+       does nBuLay reaching 5 nm less than nmosi.d under the band. nBuLay at
+       exactly nmosi.d passes. The compiled cells have 1.50 um of NWell over
+       nBuLay and pass ``make check-rings`` on COMMIT.
+   * - E4
+     - Rows that read the same mirrored, or whose second row is the first
+       reversed, compiled off centroid, because the MOS builder chose strip
+       sharing from left to right. D A B C C B A A B C C B A D in
+       hv_mirror_nmos gave the islands [A B][C C B][A A B][C C B][A] and
+       matched centroids 255 nm apart. The centroid check caught it.
+     - Medium
+     - Finger orientation is chosen for the fewest island breaks, a row that
+       reads the same both ways is planned on its left half and mirrored,
+       with a two-net centre finger on its own island, and any other row is
+       planned in the direction whose device names sort first (Alrune
+       Architecture, section 9).
+     - Covered by tests/test_centroid.py, which compiles six such patterns
+       in hv_pair_nmos, hv_pair_pmos and hv_mirror_nmos, and all six pass at
+       0 dbu. With the left-to-right planner the same six fail at 85 and 255
+       dbu (run on the tests of 0709c81 with the planner of ae2d6b9).
+       tests/test_mos.py holds a row and its reverse as mirror images. The
+       committed cells kept their geometry, since an XOR of their GDS before
+       and after the change is empty. hv_pair_nmos was then redrawn in
+       6.25 um fingers for the model's width range.
+   * - E5
+     - A valid order of hv_pair_pmos, D B A A A B B B A D over D A B B B A A
+       A B D, failed the centroid check although D1 and D2 coincide, because
+       the dummies' well-net group sat 191 nm off.
+     - Low
+     - Dummies are never a matched group. A net that groups dummies and
+       matched devices together is refused (Alrune Architecture, section 9).
+     - Covered by tests/test_centroid.py. The order above passes, with the
+       dummy group reported and not compared. Rows with the matched groups
+       off still fail, and so does a dummy on a matched drain.
 
 6. Closing a Row
 ================

@@ -16,7 +16,15 @@ fingers itself from the rule table in ``alrune/pdk`` (Activ, GatPoly, Cont,
 Metal1, pSD, ThickGateOx), and the kit's PCells are not used.
 
 Adjacent fingers share a diffusion strip when they have a net in common
-there, and a row splits into diffusion islands where they do not. Every row
+there, and a row splits into diffusion islands where they do not. The
+orientation of each finger is chosen for the fewest island breaks, and the
+breaks keep the symmetry of the letters. A row that reads the same both ways
+is planned on its left half and mirrored, and a centre finger with two
+different nets stands on its own island, because sharing it on one side only
+would move its gate off centre. Any other row is planned in the direction
+whose device names sort first, so a row and its reverse come out as mirror
+images, and a second row that is the first reversed completes a half turn.
+Fingers are at most 10 um wide, the width range of the kit's HV model. Every row
 ends in a dummy finger on its own island, with all four terminals on the well
 net, so LVS drops it and the netlister leaves it out. Each strip carries a
 Metal1 column over one line of contacts, and each gate one poly contact below
@@ -52,8 +60,8 @@ finger count.
      - Rings
    * - ``hv_pair_nmos``
      - sg13_hv_nmos
-     - 250 um / 0.5 um / 20
-     - two rows, ABBA x5 over BAAB x5
+     - 250 um / 0.5 um / 40
+     - four rows, ABBA x5, BAAB x5, BAAB x5, ABBA x5
      - p+ tap, n-well with nBuLay, p+ substrate
    * - ``hv_pair_pmos``
      - sg13_hv_pmos
@@ -97,11 +105,12 @@ VSUB     Metal3     p+ substrate ring
 4. Figures
 ==========
 
-The figures below were taken on the layout of commit 67f4e6b, from
+The figures below were taken on the layout of commit 0709c81, from
 ``signoff run signoff/mdac.toml`` (drc, lvs and pex), ``make check-centroid``
-and ``make check-rings``, and the same values came out again on commit
-3148ee7, which moved the nBuLay edge. Capacitances are from
-Magic's extraction at the typical corner.
+and ``make check-rings``. That commit redrew hv_pair_nmos in 6.25 um fingers.
+The figures of the other three cells are the same as on the earlier commits
+67f4e6b and 3148ee7. Capacitances are from Magic's extraction at the
+typical corner.
 
 .. list-table::
    :header-rows: 1
@@ -113,12 +122,12 @@ Magic's extraction at the typical corner.
      - hv_mirror_nmos
      - hv_mirror_pmos
    * - Cell size (um)
-     - 41.22 x 48.73
+     - 41.22 x 62.73
      - 25.46 x 39.73
      - 52.78 x 21.03
      - 47.58 x 17.03
    * - Area (area_um2)
-     - 2008.7
+     - 2585.7
      - 1011.5
      - 1110.0
      - 810.3
@@ -133,7 +142,7 @@ Magic's extraction at the typical corner.
      - 3 devices, 6 ports
      - 3 devices, 5 ports
    * - Wiring capacitance (wiring_fF)
-     - 173.4 fF
+     - 249.4 fF
      - 81.5 fF
      - 62.4 fF
      - 52.6 fF
@@ -160,24 +169,24 @@ below. They are read from the pex netlists of the same run
      - hv_pair_nmos
      - hv_pair_pmos
    * - D1 to G1, D2 to G2
-     - 7.84 fF, 7.95 fF
+     - 10.34 fF, 10.19 fF
      - 4.00 fF, 4.11 fF
    * - D1 to G2, D2 to G1
-     - 0.10 fF, 0.16 fF
+     - 0.30 fF, 0.29 fF
      - 0.09 fF, 0.16 fF
    * - D1 to S, D2 to S
-     - 25.08 fF, 25.56 fF
+     - 36.55 fF, 37.33 fF
      - 11.06 fF, 11.54 fF
    * - D1 to well net, D2 to well net
-     - 9.98 fF, 10.22 fF
+     - 16.19 fF, 16.60 fF
      - 6.47 fF, 6.71 fF
    * - G1 to well net, G2 to well net
-     - 24.79 fF, 21.46 fF
+     - 34.22 fF, 30.75 fF
      - 11.96 fF, 9.23 fF
 
 The well net is VSSA for the NMOS pair and VDDA for the PMOS pair. The
-drains differ by at most 0.5 fF in every coupling. The gates differ by up to
-3.3 fF to the well net, because the G1 bus runs beside the well-net bus over
+drains differ by at most 0.8 fF in every coupling. The gates differ by up to
+3.5 fF to the well net, because the G1 bus runs beside the well-net bus over
 the full height of the cell while G2 is the outermost device bus.
 
 5. Matching
@@ -190,7 +199,8 @@ by an ideal tail (520 uA for hv_pair_nmos, 400 uA for hv_pair_pmos) with its
 gates at 1.65 V and its drains held at 2.5 V (NMOS) or 0.8 V (PMOS), and its
 offset is the drain current difference over gm. A mirror takes 100 uA into
 its diode with both outputs held at 1.65 V. The figures are listed below,
-from ``make hv-mismatch SAMPLES=40`` (seeds 1 to 40) on commit 16a4013.
+from ``make hv-mismatch SAMPLES=40`` (seeds 1 to 40) on commit 0709c81. The
+figures of hv_pair_pmos and both mirrors are the same as on commit 16a4013.
 
 .. list-table::
    :header-rows: 1
@@ -204,15 +214,15 @@ from ``make hv-mismatch SAMPLES=40`` (seeds 1 to 40) on commit 16a4013.
      - Sigma over hand
    * - hv_pair_nmos offset (mV)
      - extracted
-     - 0.110
-     - 0.998
-     - 1.014
-     - 0.98
+     - -0.001
+     - 0.979
+     - 0.956
+     - 1.02
    * -
      - schematic
-     - 0.395
-     - 1.769
-     - 2.372
+     - 0.413
+     - 1.820
+     - 2.434
      - 0.75
    * - hv_pair_pmos offset (mV)
      - extracted
@@ -258,7 +268,7 @@ kit's coefficients over the square root of the device area (7 mV um and
 kit also draws W and L of every instance with a 3 nm sigma, and these two
 terms are scaled by the current sensitivity to L and W, taken from a nominal
 run with one device's L or W scaled by 0.5 %. At L = 0.5 um that
-sensitivity is -4.25 for sg13_hv_nmos and -1.89 for sg13_hv_pmos, far above
+sensitivity is -4.49 for hv_pair_nmos and -1.89 for hv_pair_pmos, far above
 the -1 of a square law, because the threshold moves with L there. The
 extracted netlist has one instance per finger, so the length term averages
 over the fingers, while the schematic draws it once per device. This is why
@@ -299,7 +309,8 @@ rule each one meets is named where one applies.
      - n+ tap centred, NW.e on both sides
    * - nBuLay edge inside the outer NWell edge
      - 0.50 um
-     - covers the hole and the n+ tap, 1.50 um of NWell over nBuLay
+     - covers the hole and the n+ tap, 1.50 um of NWell over nBuLay,
+       above nmosi.d
    * - pSD over a p+ tap
      - 0.03 um
      - pSD.c1
@@ -341,12 +352,19 @@ the rows.
 =========
 
 ``make check-centroid`` groups the gates of every pair and mirror by the net
-of their drain, read from the GDS with klayout.db, and fails when two group
-centroids lie more than one database unit apart or a count differs from the
-description. ``make check-rings`` tests each ring layer on its own (Activ AND
+of their drain, read from the GDS with klayout.db, and fails when two
+matched group centroids lie more than one database unit apart or a count
+differs from the description. The dummies are counted but their group is
+never compared, and a net that groups dummies with matched devices is
+refused. ``make check-rings`` tests each ring layer on its own (Activ AND
 pSD or Activ NOT pSD, Metal1 and NWell closed with exactly one hole,
 contacts on every side, nBuLay over the whole NWell hole), counts the guarded
 gates in each hole and traces each ring's Metal1 to the pin of its supply.
+Under an n-well ring, NWell AND nBuLay must form an unbroken ring at least
+nmosi.d (0.62 um) wide next to the hole, the figure that the SG13G2 Layout
+Rules give for the isolated nmos. A buried layer that stops at the hole
+edge leaves the isolated p-well open to the substrate under the well wall,
+and the kit's DRC deck does not catch it.
 Both checks take the expected groups and rings from the description and fail
 on a missing or unreadable GDS.
 
@@ -363,11 +381,11 @@ The planted faults and what the ring check printed in the fault run of
    * - ``ring_segment_removed``
      - east side of the p+ substrate ring of ``hv_pair_nmos`` left out of its
        description
-     - Activ AND pSD and Metal1 open, gap 46.200 um, no Cont on the east side
+     - Activ AND pSD and Metal1 open, gap 60.200 um, no Cont on the east side
    * - ``ring_tie_cut``
      - Via1, Via2 and pad of the n-well ring's tie to VDDA left out
      - n-well ring Metal1 of ``hv_pair_nmos`` and ``hv_mirror_nmos`` untied
 
 The gap agrees with a hand calculation from the drawn ring. The outer edge of
-the p+ substrate ring spans 47.20 um in y, and the missing east side is that
-span less the 0.50 um north and south sides, 46.20 um.
+the p+ substrate ring spans 61.20 um in y, and the missing east side is that
+span less the 0.50 um north and south sides, 60.20 um.

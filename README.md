@@ -16,7 +16,7 @@ drc, lvs and pex of the `signoff` command.
 |-------------|----------------------------------------------------------------------|
 | `cap_array` | C1/C2 common-centroid array, four 250 fF cap_cmim units per capacitor, dummy ring, shielded summing wires |
 | `cap_pair`  | one unit of each summing side, the reference for the coupling measurement |
-| `hv_pair_nmos` | common-centroid sg13_hv_nmos input pair, 250 um / 0.5 um per side, isolated p-well over nBuLay, n-well and p+ substrate rings |
+| `hv_pair_nmos` | common-centroid sg13_hv_nmos input pair, 250 um / 0.5 um per side in 40 fingers of 6.25 um, isolated p-well over nBuLay, n-well and p+ substrate rings |
 | `hv_pair_pmos` | common-centroid sg13_hv_pmos pair, 80 um / 0.5 um per side, n+ tap and p+ substrate rings |
 | `hv_mirror_nmos` | interdigitated 1:1:1 sg13_hv_nmos mirror with dummies, isolated p-well, n-well and p+ substrate rings |
 | `hv_mirror_pmos` | interdigitated 1:1:1 sg13_hv_pmos mirror with dummies, n+ tap and p+ substrate rings |
@@ -54,8 +54,8 @@ The targets below are used while designing.
 | Target                | What it does                                                       |
 |-----------------------|--------------------------------------------------------------------|
 | `make views`          | copies the built netlists to `cells/*.spice`, the committed views  |
-| `make check-centroid` | centroid coincidence of the MIM groups of `cap_array` and of the drain groups of every MOS pair and mirror, on their GDS |
-| `make check-rings`    | every guard ring closed layer by layer, contacted on every side, around its gates and tied to its supply, on the GDS |
+| `make check-centroid` | centroid coincidence of the MIM groups of `cap_array` and of the matched drain groups of every MOS pair and mirror (dummies not compared), on their GDS |
+| `make check-rings`    | every guard ring closed layer by layer, contacted on every side, around its gates and tied to its supply, nBuLay under every n-well ring for nmosi.d, on the GDS |
 | `make check-coupling` | extracts `cap_array` and `cap_pair` and prints every summing-node coupling and the C1/C2 ratio per side |
 | `make cap-mismatch`   | Monte Carlo of the C1/C2 ratio of the extracted `cap_array` (`SAMPLES=40`) |
 | `make hv-mismatch`    | Monte Carlo of the pair offsets and mirror ratios of the extracted and schematic HV MOS cells against a hand calculation (`SAMPLES=40`) |
