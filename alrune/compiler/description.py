@@ -11,7 +11,6 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from alrune.devices import mos
-from alrune.pdk import rule
 
 UNIT_DEVICE = "cap_cmim"
 MOS_DEVICES = ("sg13_hv_nmos", "sg13_hv_pmos")
@@ -658,14 +657,12 @@ def _primitive(entry, name):
         raise entry.error(entry.line("ng"),
                           f"ng = {shown} in instance {name} must be a whole number of fingers, at least 1")
 
-    least = rule(mos.MIN_L[device])
-    if round(l * 1000) < round(least * 1000):
-        raise entry.error(entry.line("l"), f"l = {l:g} in instance {name} is below {least:g} um "
-                                           f"({mos.MIN_L[device]}) for {device}")
-    if w * 1000 / ng > mos.FINGER_MAX + 1e-6:
-        raise entry.error(entry.line("w"), f"w = {w:g} in {ng} fingers of instance {name} gives "
-                                           f"{w / ng:.4g} um fingers, above the {mos.FINGER_MAX / 1000:g} um "
-                                           f"of the {device} model")
+    for key, check, size in (("l", mos.check_length, l), ("w", mos.check_width, w / ng)):
+        try:
+            check(device, round(size * 1000))
+        except mos.RowError as error:
+            raise entry.error(entry.line(key), f"instance {name} ({w:g} / {l:g} um in {ng} fingers): "
+                                               f"{error}") from None
     return device, w, l, ng, MOS_PINS
 
 

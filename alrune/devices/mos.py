@@ -204,7 +204,7 @@ def contact_rows(width):
     return [first + index * CONT_PITCH for index in range(count)]
 
 
-def check_size(device_type, width, length):
+def check_length(device_type, length):
     if device_type not in MOS_TYPES:
         raise RowError(f"no MOS row for device {device_type}")
     least = rule(MIN_L[device_type])
@@ -212,7 +212,15 @@ def check_size(device_type, width, length):
         raise RowError(f"L = {length / 1000:g} um is below {least} um ({MIN_L[device_type]}) for {device_type}")
     if length < CONT + 2 * POLY_CONT:
         raise RowError(f"L = {length / 1000:g} um cannot hold a gate contact")
+
+
+def check_width(device_type, width):
     if width > FINGER_MAX:
         raise RowError(f"finger width {width / 1000:g} um is above the {FINGER_MAX / 1000:g} um "
                        f"of the {device_type} model")
     contact_rows(width)
+
+
+def check_size(device_type, width, length):
+    check_length(device_type, length)
+    check_width(device_type, width)
