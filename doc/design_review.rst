@@ -403,7 +403,7 @@ has acted on so far are listed below.
        cuts both layouts into cells built by the compiler, and both fail, as
        does nBuLay reaching 5 nm less than nmosi.d under the band. nBuLay at
        exactly nmosi.d passes. The compiled cells have 1.50 um of NWell over
-       nBuLay and pass ``make check-rings`` on COMMIT.
+       nBuLay and pass ``make check-rings`` on 0709c81.
    * - E4
      - Rows that read the same mirrored, or whose second row is the first
        reversed, compiled off centroid, because the MOS builder chose strip
