@@ -7,19 +7,17 @@ VENV     := .venv
 PY       := $(VENV)/bin/python
 SOURCES  := $(shell find alrune -name '*.py')
 CELLS    := $(basename $(notdir $(wildcard cells/*.toml)))
-BLOCKS   := $(basename $(notdir $(shell grep -l '^\[\[instance\]\]' /dev/null $(wildcard cells/*.toml))))
-GRIDS    := $(filter-out $(BLOCKS),$(CELLS))
-LAYOUTS  := $(GRIDS:%=build/gds/%.gds)
+LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/mdac.toml
-MATCHED  := cap_array hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos
-RINGED   := hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos
+MATCHED  := cap_array hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos ota_in ota_incas ota_src ota_pcas ota_ncas ota_sink ota_nbias
+RINGED   := hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos ota_in ota_incas ota_tail ota_src ota_pbias ota_pcas ota_ncas ota_sink ota_nbias ota_mb5 ota_mb7 ota_mb10 ota_cmfb_n ota_cmfb_p ota_cmfb_sn ota_cmfb_sp ota
 
 ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds the process kits)
 endif
 
-.PHONY: all views check-centroid check-rings check-coupling cap-mismatch hv-mismatch bench-tiler gmid-tables ota-search sizing test signoff clean
+.PHONY: all views check-centroid check-rings check-coupling check-floating cap-mismatch hv-mismatch bench-tiler gmid-tables ota-search sizing test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS) $(NETLISTS)
@@ -38,16 +36,17 @@ $(VENV)/.installed: pyproject.toml
 # Layouts and netlists
 # ------------------------------------------------------------------------------
 
-build/gds/%.gds build/netlist/%.spice: cells/%.toml $(SOURCES) $(VENV)/.installed
+# a block reads the descriptions of the cells it places
+build/gds/%.gds build/netlist/%.spice: cells/%.toml $(wildcard cells/*.toml) $(SOURCES) $(VENV)/.installed
 	$(PY) -m alrune.compiler build $< --gds build/gds/$*.gds --netlist build/netlist/$*.spice
-
-# a block has no layout yet, and its netlist reads the descriptions of its cells
-$(BLOCKS:%=build/netlist/%.spice): build/netlist/%.spice: cells/%.toml $(wildcard cells/*.toml) $(SOURCES) $(VENV)/.installed
-	$(PY) -m alrune.compiler build $< --netlist $@
 
 # committed netlist views, held equal to the built ones by signoff's rebuilt check
 views: $(LAYOUTS) $(NETLISTS)
 	cp $(NETLISTS) cells/
+
+# committed picture of the OTA layout
+doc/ota.png: build/gds/ota.gds alrune/views/png.py $(VENV)/.installed
+	$(PY) -m alrune.views.png $< $@ --cell ota
 
 # ------------------------------------------------------------------------------
 # Layout checks
@@ -62,6 +61,14 @@ check-centroid: $(MATCHED:%=build/gds/%.gds)
 
 check-rings: $(RINGED:%=build/gds/%.gds)
 	$(PY) -m alrune.checks.rings $(foreach cell,$(RINGED),cells/$(cell).toml build/gds/$(cell).gds)
+
+FLOATING := cap_array cap_pair ota
+
+check-floating: $(FLOATING:%=build/gds/%.gds)
+	@status=0; for cell in $(FLOATING); do \
+	    echo "$$cell"; \
+	    $(PY) -m alrune.checks.floating build/gds/$$cell.gds --ground VSSA || status=1; \
+	done; exit $$status
 
 check-coupling: build/gds/cap_array.gds build/gds/cap_pair.gds
 	signoff extract $(CONFIG) cap_array cap_pair

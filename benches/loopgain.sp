@@ -9,6 +9,8 @@ OTA loop gain in the amplification phase, differential and common-mode probes
 * drive. Each probe is a voltage source and a current source, and both are
 * run in turn (Middlebrook's double injection), so the loading on either side
 * of the break is exact. benches/loopgain.py reads the files written here.
+* The whole OTA has a supply of its own (vdda), whose current at each
+* operating point is printed as supply_ma.
 
 .param swing = 0
 
@@ -17,6 +19,7 @@ OTA loop gain in the amplification phase, differential and common-mode probes
 * ------------------------------------------------------------------------------
 
 vdd   vdd   0 {vdd}
+vdda  vdda  0 {vdd}
 vcm   vcm   0 1.65
 vphi1 phi1  0 0
 vphi2 phi2  0 {vdd}
@@ -27,7 +30,7 @@ ibc   vdd   ibc 20u
 * Differential loop: the whole OTA
 * ------------------------------------------------------------------------------
 
-xdut sp sn yp yn vcm ibd phi1 phi2 vdd 0 0 ota
+xdut sp sn yp yn vcm ibd phi1 phi2 vdda 0 0 ota
 
 * probes, x on the network side and y on the OTA side
 vdp xp yp dc 0 ac 0
@@ -113,6 +116,8 @@ foreach level -0.5 0 0.5
   echo vod_$&index = $&vod
   echo voc_$&index = $&voc
   echo cm_vod_$&index = $&cvod
+  let supply = -i(vdda) * 1000
+  echo supply_ma_$&index = $&supply
 
   alter vdp ac = 1
   alter vdn ac = -1

@@ -5,7 +5,9 @@ OTA operating point in the amplification phase at three output swings
 * The OTA sits in the network of loopgain.sp with PHI2 held. Every device of
 * ota_amp is meant to be saturated, so each prints its Vds and Vdsat at every
 * swing, and benches/ota_op.py picks the smallest margin. The CMFB switches
-* work in triode and are left out.
+* work in triode and are left out. Each device is probed inside its grid cell
+* instance of ota_amp. MSP, MSN, MKP and MKN are probed in their first rows
+* (SRC1, SK1) alone, because every other row has its terminals on the same nets.
 
 .param swing = 0
 
@@ -58,14 +60,65 @@ foreach level -0.5 0 0.5
   let level = v(ib)
   echo line $&index ibias $&level
 
-  foreach device xmip xmin xmqp xmqn xmt xmnp xmnn xmkp xmkn xmb1 xmb2 xmb4 xmb7 xmb9 xmb10
-    let vds = abs(@n.xdut.xamp.{$device}.nsg13_hv_nmos[vds])
-    let vdsat = abs(@n.xdut.xamp.{$device}.nsg13_hv_nmos[vdss])
+  * device margins, by grid cell
+  foreach device xmip xmin
+    let vds = abs(@n.xdut.xamp.xin.{$device}.nsg13_hv_nmos[vds])
+    let vdsat = abs(@n.xdut.xamp.xin.{$device}.nsg13_hv_nmos[vdss])
     echo op $&index $device vds $&vds vdsat $&vdsat
   end
-  foreach device xmsp xmsn xmcp xmcn xmb3 xmb5 xmb6 xmb8
-    let vds = abs(@n.xdut.xamp.{$device}.nsg13_hv_pmos[vds])
-    let vdsat = abs(@n.xdut.xamp.{$device}.nsg13_hv_pmos[vdss])
+  foreach device xmqp xmqn
+    let vds = abs(@n.xdut.xamp.xqc.{$device}.nsg13_hv_nmos[vds])
+    let vdsat = abs(@n.xdut.xamp.xqc.{$device}.nsg13_hv_nmos[vdss])
+    echo op $&index $device vds $&vds vdsat $&vdsat
+  end
+  foreach device xmt xmb9
+    let vds = abs(@n.xdut.xamp.xtl.{$device}.nsg13_hv_nmos[vds])
+    let vdsat = abs(@n.xdut.xamp.xtl.{$device}.nsg13_hv_nmos[vdss])
+    echo op $&index $device vds $&vds vdsat $&vdsat
+  end
+  foreach device xmnp xmnn
+    let vds = abs(@n.xdut.xamp.xnc.{$device}.nsg13_hv_nmos[vds])
+    let vdsat = abs(@n.xdut.xamp.xnc.{$device}.nsg13_hv_nmos[vdss])
+    echo op $&index $device vds $&vds vdsat $&vdsat
+  end
+  foreach device xmkp xmkn
+    let vds = abs(@n.xdut.xamp.xsk1.{$device}.nsg13_hv_nmos[vds])
+    let vdsat = abs(@n.xdut.xamp.xsk1.{$device}.nsg13_hv_nmos[vdss])
+    echo op $&index $device vds $&vds vdsat $&vdsat
+  end
+  foreach device xmb1 xmb2 xmb4
+    let vds = abs(@n.xdut.xamp.xnb.{$device}.nsg13_hv_nmos[vds])
+    let vdsat = abs(@n.xdut.xamp.xnb.{$device}.nsg13_hv_nmos[vdss])
+    echo op $&index $device vds $&vds vdsat $&vdsat
+  end
+  foreach device xmb7
+    let vds = abs(@n.xdut.xamp.xb7.{$device}.nsg13_hv_nmos[vds])
+    let vdsat = abs(@n.xdut.xamp.xb7.{$device}.nsg13_hv_nmos[vdss])
+    echo op $&index $device vds $&vds vdsat $&vdsat
+  end
+  foreach device xmb10
+    let vds = abs(@n.xdut.xamp.xb10.{$device}.nsg13_hv_nmos[vds])
+    let vdsat = abs(@n.xdut.xamp.xb10.{$device}.nsg13_hv_nmos[vdss])
+    echo op $&index $device vds $&vds vdsat $&vdsat
+  end
+  foreach device xmsp xmsn
+    let vds = abs(@n.xdut.xamp.xsrc1.{$device}.nsg13_hv_pmos[vds])
+    let vdsat = abs(@n.xdut.xamp.xsrc1.{$device}.nsg13_hv_pmos[vdss])
+    echo op $&index $device vds $&vds vdsat $&vdsat
+  end
+  foreach device xmcp xmcn
+    let vds = abs(@n.xdut.xamp.xpc.{$device}.nsg13_hv_pmos[vds])
+    let vdsat = abs(@n.xdut.xamp.xpc.{$device}.nsg13_hv_pmos[vdss])
+    echo op $&index $device vds $&vds vdsat $&vdsat
+  end
+  foreach device xmb3 xmb6 xmb8
+    let vds = abs(@n.xdut.xamp.xpb.{$device}.nsg13_hv_pmos[vds])
+    let vdsat = abs(@n.xdut.xamp.xpb.{$device}.nsg13_hv_pmos[vdss])
+    echo op $&index $device vds $&vds vdsat $&vdsat
+  end
+  foreach device xmb5
+    let vds = abs(@n.xdut.xamp.xb5.{$device}.nsg13_hv_pmos[vds])
+    let vdsat = abs(@n.xdut.xamp.xb5.{$device}.nsg13_hv_pmos[vdss])
     echo op $&index $device vds $&vds vdsat $&vdsat
   end
 end

@@ -67,7 +67,7 @@ BAD = [
     ("bad_instance_key.toml",       "bad_instance_key.toml",       16, "unknown key 'm'"),
     ("bad_block_unit.toml",         "bad_block_unit.toml",         10, "[unit]"),
     ("bad_block_device.toml",       "bad_block_device.toml",       10, "[device]"),
-    ("bad_block_ring.toml",         "bad_block_ring.toml",         41, "[[ring]]"),
+    ("bad_block_ring.toml",         "bad_block_ring.toml",         41, "encloses no instance"),
     ("bad_block_key.toml",          "bad_block_key.toml",           9, "unknown key 'ground'"),
     ("bad_block_name.toml",         "bad_block_name.toml",         27, "'good_mirror'"),
     ("bad_instance_list.toml",      "bad_instance_list.toml",       5, "[[instance]] tables"),

@@ -51,14 +51,14 @@ def test_grid_cell_needs_gds(tmp_path):
     spice = tmp_path / "cell.spice"
     done = run("alrune.compiler", "build", str(ARRAY), "--netlist", str(spice))
     assert done.returncode == 2
-    assert "grid cell and needs --gds" in done.stderr
+    assert "has a layout and needs --gds" in done.stderr
     assert list(tmp_path.iterdir()) == []
 
 
 def test_block_refuses_gds(tmp_path):
     done, gds, spice = build(BLOCK, tmp_path)
     assert done.returncode == 2
-    assert "block layouts wait for the assembler" in done.stderr
+    assert "is a block without placement" in done.stderr
     assert list(tmp_path.iterdir()) == []
 
 

@@ -580,16 +580,45 @@ def build_mos(path, gds):
     return gds
 
 
+def matched_cells():
+    """Cells of the MATCHED list in the Makefile, the ones check-centroid runs on."""
+    lines = [line for line in (ROOT / "Makefile").read_text().splitlines() if re.match(r"MATCHED\s*:=", line)]
+    if len(lines) != 1:
+        pytest.fail(f"the Makefile has {len(lines)} MATCHED := lines, not one")
+    names = lines[0].split(":=", 1)[1].split()
+    if not names or lines[0].rstrip().endswith("\\"):
+        pytest.fail(f"MATCHED := in the Makefile is not one line of cell names: {lines[0]!r}")
+    missing = [name for name in names if not (ROOT / "cells" / f"{name}.toml").is_file()]
+    assert not missing, f"MATCHED names cells without a description: {missing}"
+    return names
+
+
 def test_built_mos_cells_pass(tmp_path):
-    descriptions = {path: load(path) for path in sorted((ROOT / "cells").glob("*.toml"))}
+    descriptions = {path: load(path) for path in (ROOT / "cells" / f"{name}.toml" for name in matched_cells())}
     cells = [path for path, description in descriptions.items() if not description.is_block and description.is_mos]
-    assert cells, "no MOS cell descriptions in cells/"
+    assert cells, "no MOS cells in MATCHED"
     failed = {}
     for path in cells:
         code, output = run(path, build_mos(path, tmp_path / f"{path.stem}.gds"))
         if code != 0:
             failed[path.stem] = last_line(output)
     assert not failed, failed
+
+
+def test_unmatched_tail_fails(tmp_path):
+    # 27 fingers of MT and one of MB9 cannot share a centroid, so ota_tail
+    # stays out of MATCHED and the check is expected to fail on it
+    assert "ota_tail" not in matched_cells()
+    path = ROOT / "cells" / "ota_tail.toml"
+    gds = build_mos(path, tmp_path / "ota_tail.gds")
+    result = measure(path, gds)
+    assert not result.passed
+    assert set(result.worst_pair) == {"TAIL", "VBT"}
+    assert result.problems == [f"centroids of TAIL and VBT are {result.distance:.2f} dbu apart, limit 1 dbu"]
+
+    code, output = run(path, gds)
+    assert code == 1
+    assert last_line(output).startswith("centroid: FAIL")
 
 
 def test_built_mos_cell_with_cut_gate_fails(tmp_path):

@@ -43,17 +43,58 @@ def test_differences_name_each_mismatch(sized):
     assert [line.split(":")[0] for line in lines] == ["MB5", "MIP", "MX"]
 
 
+def test_drawn_sizes_sum_the_cell_instances():
+    # five ota_src rows of 31 fingers at 8.24 um, three ota_sink rows of 26 at 8.94 um
+    drawn = fullota.drawn_sizes()
+    assert drawn["MSP"] == fullota.Size("sg13_hv_pmos", 1277.2, 3, 155)
+    assert drawn["MKP"] == fullota.Size("sg13_hv_nmos", 697.32, 3, 78)
+
+
+def subckt(text, name):
+    lines = text.splitlines()
+    start = lines.index(next(line for line in lines if line.startswith(f".subckt {name} ")))
+    return lines[start:lines.index(f".ends {name}", start)]
+
+
 def test_netlist_takes_the_given_sizes(sized):
-    changed = dict(sized, MIP=dataclasses.replace(sized["MIP"], w=59.58, ng=6))
-    text = fullota.ota_netlist(changed)
-    assert "XMIP QN VINP TAIL VSSA sg13_hv_nmos w=59.58u l=0.5u ng=6" in text
-    assert f"XMIN QP VINN TAIL VSSA sg13_hv_nmos w={sized['MIN'].w:g}u l=0.5u ng={sized['MIN'].ng}" in text
+    wide = {name: dataclasses.replace(sized[name], w=round(sized[name].w * 2, 2)) for name in ("MIP", "MIN")}
+    text = fullota.ota_netlist(dict(sized, **wide))
+    pair = subckt(text, "ota_in")
+    assert "XMIP QN VINP TAIL VSSA sg13_hv_nmos w=772.2u l=0.5u ng=39" in pair
+    assert "XMIN QP VINN TAIL VSSA sg13_hv_nmos w=772.2u l=0.5u ng=39" in pair
+    assert "XMSP FP VBP1 VDDA VDDA sg13_hv_pmos w=255.44u l=3u ng=31" in subckt(text, "ota_src")
+    assert "XIN QN QP VINP VINN TAIL VSSA VDDA VSUB ota_in" in subckt(text, "ota_amp")
     assert ".subckt ota_cmfb " in text and ".subckt ota " in text
+
+
+def test_netlist_takes_another_length(sized):
+    long = {name: dataclasses.replace(sized[name], l=4.0) for name in ("MKP", "MKN")}
+    text = fullota.ota_netlist(dict(sized, **long))
+    assert "XMKP XP IBIAS VSSA VSSA sg13_hv_nmos w=232.44u l=4u ng=26" in subckt(text, "ota_sink")
 
 
 def test_netlist_refuses_another_device_kind(sized):
     wrong = dict(sized, MIP=dataclasses.replace(sized["MIP"], device="sg13_hv_pmos"))
     with pytest.raises(BenchError):
+        fullota.ota_netlist(wrong)
+
+
+def test_netlist_refuses_another_finger_count(sized):
+    wrong = dict(sized, MIP=dataclasses.replace(sized["MIP"], ng=40))
+    with pytest.raises(BenchError, match="39 fingers"):
+        fullota.ota_netlist(wrong)
+
+
+def test_netlist_refuses_a_finger_off_grid(sized):
+    # 400 um in 39 fingers is 10.2564 um, and 10.255 um fingers give 399.945 um
+    wrong = {name: dataclasses.replace(sized[name], w=400.0) for name in ("MIP", "MIN")}
+    with pytest.raises(BenchError, match="no whole number"):
+        fullota.ota_netlist(dict(sized, **wrong))
+
+
+def test_netlist_refuses_two_fingers_in_one_cell(sized):
+    wrong = dict(sized, MIP=dataclasses.replace(sized["MIP"], w=round(sized["MIP"].w * 2, 2)))
+    with pytest.raises(BenchError, match="ota_in"):
         fullota.ota_netlist(wrong)
 
 

@@ -187,12 +187,17 @@ def slit(band, where, gap):
     return kdb.Box(part.left - 300, centre.y - gap // 2, part.right + 300, centre.y + gap // 2)
 
 
-def edit(path, box, cut=(), drop=()):
-    """Cut a box out of layers, and drop every shape of other layers that it touches."""
+def edit(path, box, cut=(), drop=(), flat=True):
+    """Cut a box out of layers, and drop every shape of other layers that it touches.
+
+    With flat False only the top cell's own shapes are edited and the placed
+    cells are kept.
+    """
     layout = kdb.Layout()
     layout.read(str(path))
     top = layout.top_cell()
-    layout.flatten(top.cell_index(), -1, True)
+    if flat:
+        layout.flatten(top.cell_index(), -1, True)
     for name in cut + drop:
         shapes = top.shapes(layout.layer(*layer(name)))
         region = kdb.Region(shapes)
@@ -627,3 +632,109 @@ def test_compiled_wrong_layer_fails(compiled, tmp_path, name, words):
     code, output = run(ROOT / "cells" / "hv_mirror_nmos.toml", gds)
     assert code == 1
     assert words in last_line(output)
+
+
+# ------------------------------------------------------------------------------
+# Placed blocks
+# ------------------------------------------------------------------------------
+# The OTA places ota_amp and ota_cmfb inside one p+ ring of its own, tied to
+# VSUB by the ring_tie route. ota_amp draws no ring.
+
+OTA = ROOT / "cells" / "ota.toml"
+
+
+def build_block(description, folder):
+    from alrune.compiler import description as spec
+    from alrune.compiler.assembler import build_cell
+    built = {}
+    build_cell(spec.load(description), built)
+    paths = {}
+    for name, (canvas, _) in built.items():
+        paths[name] = folder / f"{name}.gds"
+        canvas.layout.write(str(paths[name]))
+    return paths
+
+
+@pytest.fixture(scope="module")
+def blocks(tmp_path_factory):
+    return build_block(OTA, tmp_path_factory.mktemp("blocks"))
+
+
+def test_block_ring_passes(blocks):
+    result = measure(OTA, blocks["ota"])
+    assert result.passed, result.problems
+    [guard] = result.guards
+    assert guard.name == "ring 1 psub VSUB"
+    assert guard.gates == guard.guarded > 0
+    assert guard.ties == [{"VSUB"}]
+    assert all(guard.contacts[where] for where in ("north", "east", "south", "west"))
+
+
+def test_block_and_grid_cells_pass_in_one_run(blocks, compiled):
+    code, output = run(OTA, blocks["ota"], ROOT / "cells" / "hv_pair_nmos.toml", compiled["hv_pair_nmos"])
+    assert code == 0, output
+    assert last_line(output).startswith("rings: PASS 4 rings in 2 cells")
+
+
+def test_block_without_rings_passes(blocks):
+    code, output = run(ROOT / "cells" / "ota_amp.toml", blocks["ota_amp"])
+    assert code == 0, output
+    assert output.splitlines()[0] == "ota_amp no rings  block draws no [[ring]]"
+    assert last_line(output) == "rings: PASS no rings in ota_amp, blocks without [[ring]]"
+
+
+def test_block_without_rings_still_reads_its_layout(tmp_path):
+    line = verdict(ROOT / "cells" / "ota_amp.toml", tmp_path / "absent.gds")
+    assert line.startswith("rings: FAIL GDS file not found")
+
+
+def test_block_ring_tie_removed_fails(tmp_path):
+    # The description is rebuilt beside copies of the cells it places
+    folder = tmp_path / "cells"
+    folder.mkdir()
+    for path in (ROOT / "cells").glob("*.toml"):
+        (folder / path.name).write_text(path.read_text())
+    text = OTA.read_text()
+    untied = re.sub(r"^ring_tie = \[\n(?:.*\n)*?\]\n", "", text, flags=re.M)
+    assert "ring_tie" in text and "ring_tie" not in untied
+    (folder / "ota.toml").write_text(untied)
+
+    gds = build_block(folder / "ota.toml", tmp_path)["ota"]
+    line = verdict(folder / "ota.toml", gds)
+    assert line == "rings: FAIL ring 1 psub VSUB Metal1 is untied, no label on its net"
+
+
+def test_block_ring_slot_fails(blocks, tmp_path):
+    gds = tmp_path / "ota.gds"
+    gds.write_bytes(blocks["ota"].read_bytes())
+    ring = closed_bands(gds, "Activ", "pSD")[-1]
+    edit(gds, slit(ring, "west", 1000), cut=("Activ", "Metal1"), drop=("Cont",), flat=False)
+    text = report(measure(OTA, gds))
+    assert last_line(text) == ("rings: FAIL ring 1 psub VSUB Activ AND pSD open, gap 1.000 um; "
+                               "ring 1 psub VSUB Metal1 open, gap 1.000 um")
+    assert "worst gap ota ring 1 psub VSUB Activ AND pSD 1.000 um" in text
+
+
+def test_block_instance_moved_out_fails(blocks, tmp_path):
+    gds = tmp_path / "ota.gds"
+    layout = kdb.Layout()
+    layout.read(str(blocks["ota"]))
+    top = layout.top_cell()
+    for instance in top.each_inst():
+        if layout.cell(instance.cell_index).name == "ota_cmfb":
+            instance.transform(kdb.Trans(0, 40000))
+    layout.write(str(gds))
+    problems = measure(OTA, gds).problems
+    assert "ring 1 psub VSUB finds no instance CMFB at (0.000, 52.000) um" in problems
+    assert any(re.fullmatch(r"ring 1 psub VSUB holds \d+ gates, \d+ expected", problem) for problem in problems)
+
+
+def test_block_cell_reaching_past_the_ring_fails(blocks, tmp_path):
+    gds = tmp_path / "ota.gds"
+    layout = kdb.Layout()
+    layout.read(str(blocks["ota"]))
+    ring = layout.top_cell().bbox()
+    layout.cell("ota_cmfb").shapes(layout.layer(*layer("Metal2"))).insert(
+        kdb.Box(0, ring.top - 52000 + 2000, 1000, ring.top - 52000 + 3000))
+    layout.write(str(gds))
+    assert verdict(OTA, gds) == "rings: FAIL ring 1 psub VSUB does not enclose instance CMFB"

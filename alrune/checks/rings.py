@@ -8,6 +8,8 @@ from dataclasses import dataclass, field
 import klayout.db as kdb
 
 from alrune.checks import LOAD_ERRORS, command_line, flat_region, label_nets, load_description, top_labels
+from alrune.compiler.assembler import ORIENT
+from alrune.compiler.mos import TAP_WIDTH
 from alrune.devices.geometry import LayoutReadError, read_layout
 from alrune.pdk import KitError, layer, rule
 
@@ -95,6 +97,7 @@ class Result:
     gds:      str
     guards:   list = field(default_factory=list)
     errors:   list = field(default_factory=list)
+    ringless: bool = False
 
     @property
     def problems(self):
@@ -228,18 +231,21 @@ def _sides(box, inner):
     }
 
 
-def _tap(cell, guard, name, polygon):
-    """Diffusion, Metal1, Cont and tie of one tap ring; return its hole."""
-    diffusion = kdb.Region(polygon)
-    outline = _band(guard, name, diffusion, cell.dbu)
-    metal = cell.metal1.interacting(diffusion)
-    _band(guard, "Metal1", metal, cell.dbu)
-
-    box, inner, hole = outline
+def _contacts(cell, guard, diffusion, metal, box, inner):
+    """Cont under the Metal1 on each side, and the ties of that Metal1."""
     contacts = cell.cont.inside(diffusion).inside(metal)
     for side, part in _sides(box, inner).items():
         guard.contacts[side] = contacts.overlapping(kdb.Region(part)).count()
     guard.ties = cell.ties(metal)
+
+
+def _tap(cell, guard, name, polygon):
+    """Diffusion, Metal1, Cont and tie of one tap ring; return its hole."""
+    diffusion = kdb.Region(polygon)
+    box, inner, hole = _band(guard, name, diffusion, cell.dbu)
+    metal = cell.metal1.interacting(diffusion)
+    _band(guard, "Metal1", metal, cell.dbu)
+    _contacts(cell, guard, diffusion, metal, box, inner)
     return hole
 
 
@@ -247,12 +253,16 @@ def _tap(cell, guard, name, polygon):
 # Ring kinds
 # ------------------------------------------------------------------------------
 
+def _over_nbulay(cell, guard, band):
+    over = band & cell.nbulay
+    if not over.is_empty():
+        guard.notes.append(f"lies over nBuLay ({cell.um2(over):.3f} um2)")
+
+
 def _psub(cell, guard, polygon):
     hole = _tap(cell, guard, PDIFF, polygon)
     guard.gates = cell.gates.inside(hole).count()
-    over = kdb.Region(polygon) & cell.nbulay
-    if not over.is_empty():
-        guard.notes.append(f"lies over nBuLay ({cell.um2(over):.3f} um2)")
+    _over_nbulay(cell, guard, kdb.Region(polygon))
 
 
 def _ntap(cell, guard, polygon):
@@ -336,23 +346,96 @@ def _check(description, cell, result):
             if tap:
                 tap.notes.append("its NWell ring is missing")
 
-    # A supply label on two nets would let a ring with its own label pass as tied
     supplies = {net for ring in description.rings for net in (ring.supply, ring.well) if net}
-    for net in sorted(supplies):
-        if len(cell.holders.get(net, ())) > 1:
-            result.errors.append(f"label {net} on {len(cell.holders[net])} separate nets")
+    _shared_labels(cell, supplies, result)
 
     for name, pool in pools.items():
         for polygon in pool["closed"]:
             centre = polygon.bbox().center()
             result.errors.append(f"extra closed {name} ring at ({centre.x * cell.dbu:.3f}, "
                                  f"{centre.y * cell.dbu:.3f}) um")
+    _gate_total(cell, sum(grid.nrows * grid.ncols for grid in description.grids), result)
 
+
+def _shared_labels(cell, supplies, result):
+    # A supply label on two nets would let a ring with its own label pass as tied
+    for net in sorted(supplies):
+        if len(cell.holders.get(net, ())) > 1:
+            result.errors.append(f"label {net} on {len(cell.holders[net])} separate nets")
+
+
+def _gate_total(cell, described, result):
     # Counts inside the holes alone would pass a guarded gate moved out while
     # a stray one stands inside.
-    described = sum(grid.nrows * grid.ncols for grid in description.grids)
     if cell.gates.count() != described:
         result.errors.append(f"{cell.gates.count()} gates in the cell, {described} described")
+
+
+# ------------------------------------------------------------------------------
+# Block rings
+# ------------------------------------------------------------------------------
+# A block draws its p+ ring at the box of its description, so the band is
+# taken from there rather than searched for among the closed polygons, which
+# include the rings of every cell it places.
+
+def _gates(description):
+    """Fingers of a grid cell, or of every grid cell below a block, dummies too."""
+    if description.is_block:
+        return sum(_gates(instance.cell) for instance in description.instances if instance.cell is not None)
+    return sum(grid.nrows * grid.ncols for grid in description.grids) if description.is_mos else 0
+
+
+def _placements(layout, top):
+    """(cell name, transformation, box) of every instance in the top cell."""
+    found = []
+    for instance in top.each_inst():
+        name = layout.cell(instance.cell_index).name.split("$")[0]
+        found.append((name, instance.trans, instance.bbox()))
+    return found
+
+
+def _enclosed(block, ring, guard, placements, inner, dbu):
+    for name in ring.encloses:
+        instance = block.instance(name)
+        rotation, mirror = ORIENT[instance.orient]
+        trans = kdb.Trans(rotation, mirror, round(instance.at[0] / dbu), round(instance.at[1] / dbu))
+        boxes = [box for cell, placed, box in placements
+                 if placed == trans and (instance.cell is None or cell == instance.cell.name)]
+        if not boxes:
+            guard.notes.append(f"finds no instance {name} at ({instance.at[0]:.3f}, {instance.at[1]:.3f}) um")
+        elif not inner.contains(boxes[0].p1) or not inner.contains(boxes[0].p2):
+            guard.notes.append(f"does not enclose instance {name}")
+
+
+def _block_psub(cell, guard, inner):
+    width = round(TAP_WIDTH * 0.001 / cell.dbu)
+    outer = inner.enlarged(width, width)
+    frame = kdb.Region(outer) - kdb.Region(inner)
+    diffusion = cell.pdiff & frame
+    metal = cell.metal1 & frame
+    for name, pieces in ((PDIFF, diffusion), ("Metal1", metal)):
+        _band(guard, name, pieces, cell.dbu)
+        short = frame - pieces
+        if guard.bands[-1].closed and not short.is_empty():
+            guard.notes.append(f"{name} leaves {cell.um2(short):.3f} um2 of the band uncovered")
+    _contacts(cell, guard, diffusion, metal, outer, inner)
+    guard.gates = cell.gates.inside(kdb.Region(inner)).count()
+    _over_nbulay(cell, guard, frame)
+
+
+def _check_block(block, layout, top, result):
+    placements = _placements(layout, top)
+    cell = Cell(layout, top)
+    for number, ring in enumerate(block.rings, 1):
+        guarded = sum(_gates(block.instance(name).cell) for name in ring.encloses
+                      if block.instance(name).cell is not None)
+        guard = Guard(f"ring {number} {ring.kind} {ring.supply}", ring.supply, guarded, found=True)
+        result.guards.append(guard)
+        inner = kdb.Box(*(round(value / cell.dbu) for value in ring.box))
+        _block_psub(cell, guard, inner)
+        _enclosed(block, ring, guard, placements, inner, cell.dbu)
+    _shared_labels(cell, {ring.supply for ring in block.rings}, result)
+    _gate_total(cell, _gates(block), result)
 
 
 # ------------------------------------------------------------------------------
@@ -364,13 +447,18 @@ def measure(description, gds_path):
     try:
         description = load_description(description, CheckError, LOAD_ERRORS)
         result.name = description.name
-        if not description.rings:
+        if not description.rings and not description.is_block:
             raise CheckError(f"{description.path} describes no [[ring]]")
         try:
             layout, top = read_layout(gds_path, description.name)
         except LayoutReadError as error:
             raise CheckError(str(error)) from None
-        _check(description, Cell(layout, top), result)
+        if not description.is_block:
+            _check(description, Cell(layout, top), result)
+        elif description.rings:
+            _check_block(description, layout, top, result)
+        else:
+            result.ringless = True
     except CheckError as error:
         result.errors.append(str(error))
     except KitError as error:
@@ -388,6 +476,8 @@ def report(results):
     cells = max((len(result.name) for result in results), default=0)
     width = max((len(guard.name) for result in results for guard in result.guards), default=0)
     for result in results:
+        if result.ringless:
+            lines.append(f"{result.name:<{cells}} {'no rings':<{width}}  block draws no [[ring]]")
         for guard in result.guards:
             name = f"{result.name:<{cells}} {guard.name:<{width}}"
             if not guard.found:
@@ -418,8 +508,11 @@ def report(results):
     else:
         rings = sum(len(result.guards) for result in results)
         where = results[0].name if len(results) == 1 else f"{len(results)} cells"
-        lines.append(f"rings: PASS {rings} rings in {where} closed, contacted on every side "
-                     f"and tied to their supplies")
+        if rings:
+            lines.append(f"rings: PASS {rings} rings in {where} closed, contacted on every side "
+                         f"and tied to their supplies")
+        else:
+            lines.append(f"rings: PASS no rings in {where}, blocks without [[ring]]")
     return "\n".join(lines)
 
 

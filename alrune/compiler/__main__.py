@@ -7,10 +7,11 @@ import os
 import sys
 from pathlib import Path
 
+from alrune.compiler.assembler import AssemblyError, build_cell
 from alrune.compiler.description import DescriptionError, load
-from alrune.compiler.mos import MosError, build_mos_cell
+from alrune.compiler.mos import MosError
 from alrune.compiler.netlister import netlist
-from alrune.compiler.tiler import TilerError, tile_mim_array
+from alrune.compiler.tiler import TilerError
 from alrune.pdk import KitError
 
 
@@ -42,17 +43,17 @@ def main(argv=None):
 
     try:
         description = load(args.description)
-        if description.is_block and args.gds is not None:
-            return _refuse(f"{description.path} is a block, and block layouts wait for the assembler "
+        if description.is_block and not description.placed and args.gds is not None:
+            return _refuse(f"{description.path} is a block without placement, so it has no layout "
                            f"(build it without --gds)")
-        if not description.is_block and args.gds is None:
-            return _refuse(f"{description.path} is a grid cell and needs --gds")
+        if (not description.is_block or description.placed) and args.gds is None:
+            return _refuse(f"{description.path} has a layout and needs --gds")
 
         canvas = None
-        if not description.is_block:
-            canvas = build_mos_cell(description) if description.is_mos else tile_mim_array(description)
+        if args.gds is not None:
+            canvas, _ = build_cell(description)
         text = netlist(description, command)
-    except (DescriptionError, TilerError, MosError, KitError, ValueError) as error:
+    except (DescriptionError, TilerError, MosError, AssemblyError, KitError, ValueError) as error:
         return _refuse(error)
 
     written = [args.netlist]

@@ -25,16 +25,24 @@ MOS_KEYS    = {"d", "g", "s", "b", "dummy"}
 GRID_KEYS   = {"name", "legend", "rows"}
 RING_KEYS   = {"kind", "supply", "well", "encloses", "sides"}
 
-BLOCK_KEYS      = {"cell", "instance"}
+BLOCK_KEYS      = {"cell", "instance", "route", "routes", "ring"}
 BLOCK_CELL_KEYS = {"name", "ports", "nets"}
-INSTANCE_KEYS   = {"name", "device", "cell", "w", "l", "ng", "pins"}
+INSTANCE_KEYS   = {"name", "device", "cell", "w", "l", "ng", "pins", "at", "orient"}
+ROUTE_KEYS      = {"net", "layer", "width", "path", "taps", "tap_width"}
+TAP_KEYS        = {"pin", "layer", "width"}
+BLOCK_RING_KEYS = {"kind", "supply", "encloses", "box"}
+ORIENTATIONS    = ("R0", "R90", "R180", "R270", "MX", "MY")
+ROUTE_LAYERS    = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1")
+
+# instance origins sit on this grid, route points on the drawing grid (um)
+PLACEMENT_GRID  = 0.1
+DRAWING_GRID    = 0.005
 MOS_PINS        = ("d", "g", "s", "b")
 CAP_PINS        = ("top", "bottom")
 GRID_ONLY       = {
     "unit":   "[unit]",
     "device": "[device] tables",
     "grid":   "[[grid]] tables",
-    "ring":   "[[ring]] tables",
 }
 
 # psub: p+ substrate ring; nwell: NWell ring over nBuLay with the p+ tap of
@@ -189,6 +197,36 @@ class Instance:
     ng:     int
     pins:   dict
     line:   int
+    at:     tuple = None
+    orient: str   = "R0"
+
+
+@dataclass
+class Tap:
+    instance: str
+    pin:      str
+    layer:    str
+    width:    float = 0.0
+
+
+@dataclass
+class Route:
+    net:   str
+    layer: str
+    width: float
+    path:  list          # points: "INST.PIN" or [x, y] with x or y a number or "INST.PIN"
+    taps:  list
+    line:  int
+    tap_width: float = 0.0
+
+
+@dataclass
+class BlockRing:
+    kind:     str
+    supply:   str
+    encloses: list
+    box:      tuple
+    line:     int
 
 
 @dataclass
@@ -198,8 +236,20 @@ class Block:
     ports:     list
     nets:      list
     instances: list
+    routes:    list = field(default_factory=list)
+    rings:     list = field(default_factory=list)
 
     is_block = True
+
+    @property
+    def placed(self):
+        return any(instance.at is not None for instance in self.instances)
+
+    def instance(self, name):
+        for instance in self.instances:
+            if instance.name == name:
+                return instance
+        raise KeyError(name)
 
     def cells(self):
         """Every cell below the block once, children ahead of their parents."""
@@ -739,8 +789,182 @@ def _instances(top, name, nets, loaded, stack):
                                                       f"the name of this block")
             device, w, l, ng, pins = "", 0.0, 0.0, 0, child.ports
         mapped = _pins(entry, label, pins, nets)
-        instances.append(Instance(label, device, child, w, l, ng, mapped, entry.line()))
+        at, orient = _placement(entry, label)
+        instances.append(Instance(label, device, child, w, l, ng, mapped, entry.line(), at, orient))
+
+    placed = [instance.at is not None for instance in instances]
+    if any(placed) and not all(placed):
+        missing = instances[placed.index(False)]
+        raise top.error(missing.line, f"instance {missing.name} has no position, and every instance of a "
+                                      f"placed block needs one")
     return instances
+
+
+def _number(value):
+    return not isinstance(value, bool) and isinstance(value, (int, float)) and math.isfinite(value)
+
+
+def _on_grid(value, grid):
+    return abs(value / grid - round(value / grid)) < 1e-6
+
+
+def _placement(entry, name):
+    at = entry.get("at", required=False)
+    orient = entry.get("orient", required=False)
+    if at is None:
+        if orient is not None:
+            raise entry.error(entry.line("orient"), f"instance {name} has an orientation but no position")
+        return None, "R0"
+    if not isinstance(at, list) or len(at) != 2 or not all(_number(value) for value in at):
+        raise entry.error(entry.line("at"), f"at of instance {name} must be [x, y] in um")
+    if not all(_on_grid(value, PLACEMENT_GRID) for value in at):
+        raise entry.error(entry.line("at"), f"at of instance {name} is off the {PLACEMENT_GRID} um placement grid")
+    orient = "R0" if orient is None else orient
+    if orient not in ORIENTATIONS:
+        raise entry.error(entry.line("orient"), f"orient '{orient}' of instance {name} is not one of "
+                                                f"{', '.join(ORIENTATIONS)}")
+    return (float(at[0]), float(at[1])), orient
+
+
+# ------------------------------------------------------------------------------
+# Routes and block rings
+# ------------------------------------------------------------------------------
+
+def _pin_ref(value, instances):
+    """(instance, pin) of an 'INST.PIN' text, or None when it is not one."""
+    if not isinstance(value, str) or value.count(".") != 1:
+        return None
+    name, pin = value.split(".")
+    return (name, pin) if name and pin else None
+
+
+def _point(entry, value, what):
+    if isinstance(value, str):
+        if _pin_ref(value, None) is None:
+            raise entry.error(entry.line("path"), f"{what} '{value}' of {entry.label} is not INSTANCE.PIN")
+        return value
+    if not isinstance(value, list) or len(value) != 2:
+        raise entry.error(entry.line("path"), f"{what} of {entry.label} must be INSTANCE.PIN or [x, y]")
+    point = []
+    for coordinate in value:
+        if isinstance(coordinate, str):
+            if _pin_ref(coordinate, None) is None:
+                raise entry.error(entry.line("path"), f"{what} of {entry.label} names '{coordinate}', "
+                                                      f"which is not INSTANCE.PIN")
+            point.append(coordinate)
+        elif _number(coordinate):
+            if not _on_grid(coordinate, DRAWING_GRID):
+                raise entry.error(entry.line("path"), f"{coordinate:g} um in {what} of {entry.label} is off "
+                                                      f"the {DRAWING_GRID} um drawing grid")
+            point.append(float(coordinate))
+        else:
+            raise entry.error(entry.line("path"), f"{what} of {entry.label} must hold numbers of um "
+                                                  f"or INSTANCE.PIN")
+    return point
+
+
+def _route_entries(top):
+    """(table keys, label, data) of every route: [[route]] tables, then the groups of [routes]."""
+    found = []
+    entries = top.get("route", required=False)
+    if entries is not None:
+        if not isinstance(entries, list) or not all(isinstance(data, dict) for data in entries):
+            raise top.error(top.line("route"), "routes must be written as [[route]] tables")
+        found += [(("route", index), f"[[route]] {index + 1}", data) for index, data in enumerate(entries)]
+
+    groups = top.get("routes", required=False)
+    if groups is not None:
+        if not isinstance(groups, dict):
+            raise top.error(top.line("routes"), "[routes] must be a table of route lists")
+        for group, entries in groups.items():
+            if not isinstance(entries, list) or not all(isinstance(data, dict) for data in entries):
+                raise top.error(top.line("routes", group), f"routes.{group} must be a list of route tables")
+            found += [(("routes", group), f"route {index + 1} of routes.{group}", data)
+                      for index, data in enumerate(entries)]
+    return found
+
+
+def _routes(top, nets):
+    routes = []
+    for keys, label, data in _route_entries(top):
+        entry = _Table(top.path, top.source, data, keys, label)
+        entry.known(ROUTE_KEYS)
+        net = entry.text("net")
+        if net not in nets:
+            raise entry.error(entry.line("net"), f"net '{net}' of {entry.label} is neither a port nor one of "
+                                                 f"the nets in [cell]")
+        layer = entry.text("layer")
+        if layer not in ROUTE_LAYERS:
+            raise entry.error(entry.line("layer"), f"layer '{layer}' of {entry.label} is not one of "
+                                                   f"{', '.join(ROUTE_LAYERS)}")
+        width = entry.size("width")
+
+        path = entry.get("path")
+        if not isinstance(path, list) or len(path) < 2:
+            raise entry.error(entry.line("path"), f"path of {entry.label} must list at least two points")
+        points = [_point(entry, value, f"point {number + 1}") for number, value in enumerate(path)]
+
+        taps = []
+        listed = entry.get("taps", required=False)
+        if listed is not None and not isinstance(listed, list):
+            raise entry.error(entry.line("taps"), f"taps of {entry.label} must be a list of INSTANCE.PIN")
+        for value in listed or []:
+            if isinstance(value, dict):
+                table = _Table(entry.path, entry.source, value, entry.keys + ("taps",), f"a tap of {entry.label}")
+                table.known(TAP_KEYS)
+                pin, layer_name = table.text("pin"), table.text("layer", required=False) or ""
+                tap_width = table.size("width", 0.0) if "width" in value else 0.0
+                if tap_width and not _on_grid(tap_width, 2 * DRAWING_GRID):
+                    raise entry.error(entry.line("taps"), f"tap width {tap_width:g} um of {entry.label} is not "
+                                                          f"a whole number of {2 * DRAWING_GRID:g} um")
+                if layer_name and layer_name not in ROUTE_LAYERS:
+                    raise entry.error(entry.line("taps"), f"tap layer '{layer_name}' of {entry.label} is not "
+                                                          f"one of {', '.join(ROUTE_LAYERS)}")
+            else:
+                pin, layer_name, tap_width = value, "", 0.0
+            ref = _pin_ref(pin, None)
+            if ref is None:
+                raise entry.error(entry.line("taps"), f"tap '{pin}' of {entry.label} is not INSTANCE.PIN")
+            taps.append(Tap(ref[0], ref[1], layer_name, tap_width))
+        tap_width = entry.size("tap_width", width)
+        for key, value in (("width", width), ("tap_width", tap_width)):
+            if not _on_grid(value, 2 * DRAWING_GRID):
+                raise entry.error(entry.line(key), f"{key} {value:g} um of {entry.label} is not a whole number "
+                                                   f"of {2 * DRAWING_GRID:g} um")
+        routes.append(Route(net, layer, width, points, taps, entry.line(), tap_width))
+    return routes
+
+
+def _block_rings(top, nets, instances):
+    entries = top.get("ring", required=False)
+    if entries is None:
+        return []
+    if not isinstance(entries, list) or not all(isinstance(data, dict) for data in entries):
+        raise top.error(top.line("ring"), "rings must be written as [[ring]] tables")
+
+    rings = []
+    names = [instance.name for instance in instances]
+    for index, data in enumerate(entries):
+        entry = _Table(top.path, top.source, data, ("ring", index), f"[[ring]] {index + 1}")
+        entry.known(BLOCK_RING_KEYS)
+        kind = entry.text("kind")
+        if kind != "psub":
+            raise entry.error(entry.line("kind"), f"kind '{kind}' of {entry.label} is not psub, the one ring "
+                                                  f"a block draws")
+        supply = entry.text("supply")
+        if supply not in nets:
+            raise entry.error(entry.line("supply"), f"supply net '{supply}' of {entry.label} is neither a port "
+                                                    f"nor one of the nets in [cell]")
+        encloses = _names(entry, "encloses", names, "instance names", [])
+        if not encloses:
+            raise entry.error(entry.line("encloses"), f"{entry.label} encloses no instance")
+        box = entry.get("box")
+        if not isinstance(box, list) or len(box) != 4 or not all(_number(value) for value in box) \
+                or box[0] >= box[2] or box[1] >= box[3]:
+            raise entry.error(entry.line("box"), f"box of {entry.label} must be [x1, y1, x2, y2] in um with "
+                                                 f"x1 < x2 and y1 < y2")
+        rings.append(BlockRing(kind, supply, encloses, tuple(float(value) for value in box), entry.line()))
+    return rings
 
 
 def _block(top, loaded, stack):
@@ -756,7 +980,20 @@ def _block(top, loaded, stack):
     for net in nets:
         if net not in used:
             raise cell.error(cell.line("nets"), f"net '{net}' in nets of [cell] is used by no pin")
-    return Block(str(top.path), name, ports, nets, instances)
+
+    routes = _routes(top, ports + nets)
+    rings = _block_rings(top, ports + nets, instances)
+    placed = any(instance.at is not None for instance in instances)
+    if (routes or rings) and not placed:
+        line = routes[0].line if routes else rings[0].line
+        raise top.error(line, "routes and rings need placed instances")
+
+    # every port is labelled on the first route of its net
+    routed = {route.net for route in routes}
+    for port in ports:
+        if placed and port not in routed:
+            raise cell.error(cell.line("ports"), f"port {port} has no route to carry its label")
+    return Block(str(top.path), name, ports, nets, instances, routes, rings)
 
 
 # ------------------------------------------------------------------------------

@@ -7,7 +7,7 @@ import math
 from pathlib import Path
 
 from alrune import loop, operating, spice
-from alrune.compiler.description import load
+from alrune.compiler.description import DRAWING_GRID, load
 from alrune.compiler.netlister import netlist
 from alrune.design import gmid, kit
 from alrune.spice import BenchError
@@ -22,6 +22,9 @@ TIMEOUT  = 300
 FINGER_MAX = 10.0
 IBIAS_UA   = 20.0
 FEED_GAIN  = 1.05
+
+# study widths are rounded to 0.01 um, finger widths drawn on DRAWING_GRID
+WIDTH_ROUNDING = 0.005
 
 # Each cascode bias diode has its gate this far beyond the gate of the cascode
 # it biases, at no body bias, which leaves the sources and sinks about 0.2 V
@@ -106,11 +109,43 @@ def amp_sizes(branches, corner="ss_hot"):
     return sizes
 
 
+def _grid_cells(block, count=1, found=None):
+    """Every MOS grid cell below a block with the number of its instances."""
+    found = {} if found is None else found
+    for instance in block.instances:
+        cell = instance.cell
+        if cell is None:
+            continue
+        if cell.is_block:
+            _grid_cells(cell, count, found)
+        elif cell.is_mos:
+            found[cell.name] = (cell, found.get(cell.name, (cell, 0))[1] + count)
+    return list(found.values())
+
+
+def _drawn_fingers(cells):
+    """Fingers of every device over all instances of its cells."""
+    totals = {}
+    for cell, count in cells:
+        for name, fingers in cell.fingers().items():
+            totals[name] = totals.get(name, 0) + fingers * count
+    return totals
+
+
 def drawn_sizes(path=AMP):
-    """MOS sizes of the drawn ota_amp description."""
-    block = load(path)
-    return {instance.name: Size(instance.device, instance.w, instance.l, instance.ng)
-            for instance in block.instances if instance.ng}
+    """MOS sizes of the drawn ota_amp, summed over its grid cells."""
+    cells = _grid_cells(load(path))
+    widths, kinds = {}, {}
+    for cell, count in cells:
+        for name, fingers in cell.fingers().items():
+            kind = (cell.unit_device, cell.unit_l)
+            if kinds.setdefault(name, kind) != kind:
+                raise BenchError(f"{name} is drawn as {kinds[name][0]} L {kinds[name][1]:g} um and as "
+                                 f"{kind[0]} L {kind[1]:g} um in {cell.name}")
+            widths[name] = widths.get(name, 0.0) + cell.unit_w * fingers * count
+    totals = _drawn_fingers(cells)
+    return {name: Size(kind, round(widths[name], 2), length, totals[name])
+            for name, (kind, length) in kinds.items()}
 
 
 def differences(expected, drawn):
@@ -134,18 +169,47 @@ def differences(expected, drawn):
 # Netlist with other sizes
 # ------------------------------------------------------------------------------
 
+def _finger(name, size, drawn, fingers):
+    """Finger width of a sized device on the drawing grid."""
+    if size.device != drawn:
+        raise BenchError(f"{name} is a {drawn}, not a {size.device}")
+    if size.ng != fingers:
+        raise BenchError(f"{name} is drawn in {fingers} fingers, and its rows cannot hold {size.ng}")
+    finger = round(round(size.w / size.ng / DRAWING_GRID) * DRAWING_GRID, 3)
+    if abs(finger * size.ng - size.w) > WIDTH_ROUNDING + 1e-9:
+        raise BenchError(f"{name}: {size.w:g} um in {size.ng} fingers is no whole number of "
+                         f"{DRAWING_GRID:g} um per finger")
+    return finger
+
+
 def ota_netlist(sizes, path=OTA):
     """The drawn ota block with the amplifier's MOS sizes replaced."""
     block = load(path)
-    for cell in block.cells():
-        if cell.name != "ota_amp":
-            continue
-        for instance in cell.instances:
-            if instance.name in sizes:
-                size = sizes[instance.name]
-                if size.device != instance.device:
-                    raise BenchError(f"{instance.name} is a {instance.device}, not a {size.device}")
-                instance.w, instance.l, instance.ng = size.w, size.l, size.ng
+    amp = next((cell for cell in block.cells() if cell.name == "ota_amp"), None)
+    if amp is None:
+        raise BenchError(f"{path} has no ota_amp")
+    cells = _grid_cells(amp)
+    totals = _drawn_fingers(cells)
+    missing = sorted(set(sizes) - set(totals))
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not drawn in ota_amp")
+
+    # every device of a cell shares its unit, and one not sized keeps the drawn one
+    for cell, _ in cells:
+        units = {}
+        for name in cell.fingers():
+            if name in sizes:
+                size = sizes[name]
+                units[name] = (_finger(name, size, cell.unit_device, totals[name]), size.l)
+            else:
+                units[name] = (cell.unit_w, cell.unit_l)
+        if len({(round(w / DRAWING_GRID), round(l, 6)) for w, l in units.values()}) > 1:
+            asked = ", ".join(f"{name} {w:g}/{l:g}" for name, (w, l) in units.items())
+            raise BenchError(f"the devices of {cell.name} share one finger and cannot be {asked} um")
+
+        cell.unit_w, cell.unit_l = next(iter(units.values()))
+        for device in cell.devices.values():
+            device.w, device.l = cell.unit_w, cell.unit_l
     return netlist(block, "alrune.design.fullota with the study's sizes")
 
 

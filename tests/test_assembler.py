@@ -1,0 +1,298 @@
+# ==============================================================================
+# test_assembler.py  Block assembler on placed descriptions
+# ==============================================================================
+
+import os
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+import klayout.db as kdb
+import pytest
+
+from alrune.compiler.assembler import AssemblyError, assemble, build_cell
+from alrune.compiler.description import BlockRing, load
+from alrune.compiler.netlister import netlist
+from alrune.pdk import layer
+
+ROOT   = Path(__file__).resolve().parents[1]
+CASES  = ROOT / "tests" / "cases" / "assembly"
+MIRROR = CASES / "hv_mirror_pmos.toml"
+
+
+# known faults of the reader and the assembler
+RINGS    = "the reader keeps ring in GRID_ONLY, so a block refuses every [[ring]] table"
+NO_LINE  = "the message names the file but no line"
+NO_PLACE = "the ValueError of nm() names neither the file nor the line"
+CRASH    = "taps = 5 raises TypeError in the reader instead of a description error"
+TOP2     = "the reader takes TopMetal2, which the assembler has no rules for (KeyError)"
+
+
+def xfail(case, reason):
+    return pytest.param(*case, marks=pytest.mark.xfail(strict=True, reason=reason), id=case[0])
+
+
+def run_build(description, folder, with_gds=True):
+    gds, spice = folder / "block.gds", folder / "block.spice"
+    command = [sys.executable, "-m", "alrune.compiler", "build", str(description), "--netlist", str(spice)]
+    if with_gds:
+        command += ["--gds", str(gds)]
+    env = dict(os.environ, PYTHONPATH=str(ROOT) + os.pathsep + os.environ.get("PYTHONPATH", ""))
+    done = subprocess.run(command, cwd=ROOT, env=env, capture_output=True, text=True, timeout=300)
+    return done, gds, spice
+
+
+def body(text):
+    return [line for line in text.splitlines() if line and not line.startswith("*")]
+
+
+def mirror_pins():
+    return {name: point for name, (_, point, _) in build_cell(load(MIRROR))[1].items()}
+
+
+def region(layout, cell, name, purpose="drawing"):
+    index = layout.find_layer(*layer(name, purpose))
+    return kdb.Region() if index is None else kdb.Region(cell.shapes(index))
+
+
+def square(x, y, half):
+    return kdb.Region(kdb.Box(x - half, y - half, x + half, y + half))
+
+
+# ------------------------------------------------------------------------------
+# Good block
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def good_block(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("good_block")
+    done, gds, spice = run_build(CASES / "good_block.toml", folder)
+    assert done.returncode == 0, done.stderr
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    return layout, layout.cell("good_block"), spice.read_text()
+
+
+def test_instances_placed_with_their_transforms(good_block):
+    layout, top, _ = good_block
+    assert [cell.name for cell in layout.top_cells()] == ["good_block"]
+    placed = sorted((inst.cell.name, str(inst.trans)) for inst in top.each_inst())
+    assert placed == [
+        ("cap_cmim_10x10", "r0 20000,-40000"),
+        ("hv_mirror_pmos", "m90 60000,0"),
+        ("hv_mirror_pmos", "r0 0,0"),
+    ]
+
+
+def test_ports_labelled_on_first_route(good_block):
+    layout, top, _ = good_block
+    pins = mirror_pins()
+    expected = {
+        "G":    (pins["G"][0], -15000),
+        "OUT":  (pins["D2"][0], -17000),
+        "VDDA": (pins["VDDA"][0], -19000),
+        "VSUB": (pins["VSUB"][0], -21000),
+    }
+    index = layout.find_layer(*layer("Metal4", "pin"))
+    labels = {shape.text.string: (shape.text.x, shape.text.y)
+              for shape in top.shapes(index).each(kdb.Shapes.STexts)}
+    assert labels == expected
+
+    # every label sits on drawn Metal4
+    metal = region(layout, top, "Metal4")
+    for x, y in labels.values():
+        assert not (square(x, y, 1) & metal).is_empty()
+
+
+def test_vias_where_taps_meet_routes(good_block):
+    layout, top, _ = good_block
+    pins = mirror_pins()
+    via3, via4 = region(layout, top, "Via3"), region(layout, top, "Via4")
+
+    # Metal3 taps onto the Metal4 routes, M2 mirrored about x = 60 um
+    routes = [("G", -15000, 800), ("D2", -17000, 1400), ("VDDA", -19000, 800), ("VSUB", -21000, 800)]
+    feet = [(pins[pin][0], y, width) for pin, y, width in routes]
+    feet += [(60000 - pins[pin][0], y, width) for pin, y, width in routes if pin != "VSUB"]
+    crossings = kdb.Region()
+    for x, y, width in feet:
+        crossing = kdb.Region(kdb.Box(x - 400, y - width // 2, x + 400, y + width // 2))
+        assert (via3 & crossing).merged().count() == 4, (x, y)
+        crossings += crossing
+
+    # the Metal5 tap of M2.VSUB: a stack at the pin, Via4 at the route
+    x, y = 60000 - pins["VSUB"][0], pins["VSUB"][1]
+    assert not (via3 & square(x, y, 300)).is_empty()
+    assert not (via4 & square(x, y, 300)).is_empty()
+    assert (via4 & square(x, -21000, 400)).merged().count() == 4
+    crossings += square(x, y, 300)
+    assert (via3 - crossings).is_empty()
+
+    # TopMetal1 from the capacitor lands on the Metal4 OUT route
+    x = region(layout, top, "TopMetal1").bbox().center().x
+    assert not (region(layout, top, "TopVia1") & square(x, -17000, 700)).is_empty()
+
+
+def test_netlist_ignores_routes(good_block, tmp_path):
+    _, _, text = good_block
+    assert body(text)[-5:] == [
+        ".subckt good_block G OUT VDDA VSUB",
+        "XM1 G OUT D3A VDDA VSUB hv_mirror_pmos",
+        "XM2 G OUT D3B VDDA VSUB hv_mirror_pmos",
+        "XC1 OUT DB cap_cmim w=10u l=10u",
+        ".ends good_block",
+    ]
+
+    source = (CASES / "good_block.toml").read_text()
+    bare = tmp_path / "good_block.toml"
+    # without routes the block must also lose its placement, since its ports need routes
+    kept = [line for line in source[:source.index("[[route]]")].splitlines()
+            if not line.startswith(("at ", "orient "))]
+    bare.write_text("\n".join(kept) + "\n")
+    shutil.copy(MIRROR, tmp_path)
+    assert not load(bare).routes
+    assert body(netlist(load(bare), "make")) == body(text)
+
+
+# ------------------------------------------------------------------------------
+# Cases at their limits
+# ------------------------------------------------------------------------------
+
+EDGE = [
+    "edge_width.toml",
+    "edge_tap.toml",
+    "edge_grid.toml",
+    "edge_abut.toml",
+    "edge_ring.toml",
+]
+
+
+@pytest.mark.parametrize("name", EDGE)
+def test_edge_case_builds(name, tmp_path):
+    done, gds, spice = run_build(CASES / name, tmp_path)
+    assert done.returncode == 0, done.stderr
+    assert gds.is_file() and spice.is_file()
+
+
+def test_placed_block_needs_gds(tmp_path):
+    done, _, _ = run_build(CASES / "good_block.toml", tmp_path, with_gds=False)
+    assert done.returncode == 2
+    assert "has a layout and needs --gds" in done.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+@pytest.mark.parametrize("name, sx, sy", [("orient_mx.toml", 1, -1), ("orient_my.toml", -1, 1)])
+def test_mirrored_pins(name, sx, sy):
+    straight = build_cell(load(CASES / "orient_r0.toml"))[1]
+    mirrored = build_cell(load(CASES / name))[1]
+    assert set(mirrored) == set(straight) == {"G", "D2", "D3", "VDDA", "VSUB"}
+    for pin, (metal, (x, y), (x1, y1, x2, y2)) in straight.items():
+        box = (min(sx * x1, sx * x2), min(sy * y1, sy * y2), max(sx * x1, sx * x2), max(sy * y1, sy * y2))
+        assert mirrored[pin] == (metal, (sx * x, sy * y), box), pin
+
+
+# ------------------------------------------------------------------------------
+# Faults
+# ------------------------------------------------------------------------------
+# Most cases are good_block.toml with one fault. Route problems found while
+# drawing are reported on the [[route]] line, reader problems on the key line.
+
+BAD = [
+    # file                           line  word
+    ("bad_end_instance.toml",          60, "route end C9.top is on no pin, since there is no instance C9"),
+    ("bad_end_pin.toml",               60, "route end C1.plus is on no pin, since C1 has no pin plus"),
+    ("bad_end_nothing.toml",           31, "route end at 45, -15 um is on no pin, route or ring of net G"),
+    ("bad_end_net.toml",               60, "route end C1.bottom is a pin of net DB, not OUT"),
+    ("bad_end_net_point.toml",         66, "route end at 21.46, -3.65 um is on pin M1.D2 of net OUT"),
+    ("bad_end_net_route.toml",         66, "route end at 25, -21 um is on a Metal4 wire of net VSUB"),
+    ("bad_layer.toml",                 62, "layer 'Metal7'"),
+    ("bad_topmetal2.toml",       62, "layer 'TopMetal2'"),
+    ("bad_narrow_metal4.toml",         66, "width 0.19 um is under the 0.2 um minimum of Metal4"),
+    ("bad_narrow_topmetal1.toml",      60, "width 1.63 um is under the 1.64 um minimum of TopMetal1"),
+    ("bad_overlap.toml",               16, "instances M1 and M2 overlap"),
+    ("bad_ring_short.toml",      30, "the ring does not enclose instance M1"),
+    ("bad_ring_cross.toml",      30, "the ring crosses instance C1, which it does not name"),
+    ("bad_tap_facing.toml",            31, "tap M1.G faces no segment of the route"),
+    ("bad_diagonal.toml",              31, "from 20.26, -15 to 39.74, -15.1 um is neither horizontal nor vertical"),
+    ("bad_off_grid.toml",              19, "at of instance M2 is off the 0.1 um placement grid"),
+    ("bad_point_grid.toml",      35, "-15.003 um in point 1 of [[route]] 1 is off the 0.005 um drawing grid"),
+    ("bad_missing_at.toml",            16, "instance M2 has no position"),
+    ("bad_unplaced_routes.toml",       27, "routes and rings need placed instances"),
+    ("bad_mos_placed.toml",            31, "sg13_hv_pmos MP has no layout of its own"),
+    ("bad_port_route.toml",       7, "port VDDA has no route"),
+    ("bad_syntax.toml",                35, "TOML syntax error"),
+    ("bad_route_list.toml",             5, "routes must be written as [[route]] tables"),
+    ("bad_route_width.toml",           63, 'width = "wide" in [[route]] 5 must be a positive number of um'),
+    ("bad_taps_type.toml",       36, "taps"),
+]
+
+
+@pytest.mark.parametrize("name, line, word", BAD)
+def test_fault(name, line, word, tmp_path):
+    path = CASES / name
+    done, _, _ = run_build(path, tmp_path)
+    assert done.returncode == 2, done.stderr
+    assert done.stderr.startswith(f"error: {path}:{line}: "), done.stderr
+    assert word in done.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_every_fault_listed():
+    listed = {case.values[0] if hasattr(case, "marks") else case[0] for case in BAD}
+    assert {path.name for path in CASES.glob("bad_*.toml")} == listed
+
+
+def test_missing_description(tmp_path):
+    path = CASES / "absent.toml"
+    done, _, _ = run_build(path, tmp_path)
+    assert done.returncode == 2
+    assert done.stderr.startswith(f"error: {path}:0: cannot read the file")
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_unplaced_block_has_no_layout():
+    block = load(ROOT / "tests" / "cases" / "block" / "good_block.toml")
+    with pytest.raises(AssemblyError, match="has no placement"):
+        assemble(block)
+
+
+# ------------------------------------------------------------------------------
+# Rings in the assembler
+# ------------------------------------------------------------------------------
+# The reader refuses [[ring]] in a block, so these load each ring case without
+# its ring and hand the ring to the assembler directly.
+
+def ringed(name, folder):
+    text = (CASES / name).read_text()
+    cut = text.index("[[ring]]")
+    path = folder / name
+    path.write_text(text[:cut])
+    shutil.copy(MIRROR, folder)
+    block = load(path)
+    ring = tomllib.loads(text)["ring"][0]
+    line = text[:cut].count("\n") + 1
+    block.rings.append(BlockRing(ring["kind"], ring["supply"], ring["encloses"], tuple(ring["box"]), line))
+    return block
+
+
+def test_ring_at_its_limits(tmp_path):
+    canvas, _ = build_cell(ringed("edge_ring.toml", tmp_path))
+    layout, top = canvas.layout, canvas.cell
+    south = kdb.Region(kdb.Box(-20990, -4500, 27590, -4000))
+    assert (south - region(layout, top, "Metal1")).is_empty()
+
+    # the VSUB route drops onto the south band
+    landing = square(mirror_pins()["VSUB"][0], -4250, 250)
+    assert not (region(layout, top, "Via1") & landing).is_empty()
+    assert not (region(layout, top, "Via2") & landing).is_empty()
+
+
+@pytest.mark.parametrize("name, word", [
+    ("bad_ring_short.toml", "the ring does not enclose instance M1"),
+    ("bad_ring_cross.toml", "the ring crosses instance C1, which it does not name"),
+])
+def test_ring_fault_in_assembler(name, word, tmp_path):
+    with pytest.raises(AssemblyError) as caught:
+        build_cell(ringed(name, tmp_path))
+    assert str(caught.value) == f"{tmp_path / name}:30: {word}"
