@@ -625,18 +625,26 @@ def _names(entry, key, allowed, what, default):
     return list(value)
 
 
-def _rings(top, ports, unit_device, grids):
+def _ring_tables(top, allowed):
+    """Each [[ring]] table of a description, its keys checked."""
     entries = top.get("ring", required=False)
     if entries is None:
         return []
     if not isinstance(entries, list) or not all(isinstance(data, dict) for data in entries):
         raise top.error(top.line("ring"), "rings must be written as [[ring]] tables")
-
-    rings = []
-    grid_names = [grid.name for grid in grids]
+    tables = []
     for index, data in enumerate(entries):
         entry = _Table(top.path, top.source, data, ("ring", index), f"[[ring]] {index + 1}")
-        entry.known(RING_KEYS)
+        entry.known(allowed)
+        tables.append(entry)
+    return tables
+
+
+def _rings(top, ports, unit_device, grids):
+    rings = []
+    grid_names = [grid.name for grid in grids]
+    for entry in _ring_tables(top, RING_KEYS):
+        data = entry.data
 
         kind = entry.text("kind")
         if kind not in RING_KINDS:
@@ -936,17 +944,9 @@ def _routes(top, nets):
 
 
 def _block_rings(top, nets, instances):
-    entries = top.get("ring", required=False)
-    if entries is None:
-        return []
-    if not isinstance(entries, list) or not all(isinstance(data, dict) for data in entries):
-        raise top.error(top.line("ring"), "rings must be written as [[ring]] tables")
-
     rings = []
     names = [instance.name for instance in instances]
-    for index, data in enumerate(entries):
-        entry = _Table(top.path, top.source, data, ("ring", index), f"[[ring]] {index + 1}")
-        entry.known(BLOCK_RING_KEYS)
+    for entry in _ring_tables(top, BLOCK_RING_KEYS):
         kind = entry.text("kind")
         if kind != "psub":
             raise entry.error(entry.line("kind"), f"kind '{kind}' of {entry.label} is not psub, the one ring "
