@@ -329,9 +329,17 @@ rules showed two faults (D1 and D2). They are listed in the table below.
        a ring whose tie is cut and a ring tied to the wrong supply both fail.
        The planted fault ``ring_tie_cut`` leaves out the tie of the n-well
        ring to VDDA and is caught by the ring check in the fault run of
-       ``signoff run``. The shield part is open: no check yet traces the
-       shields and grounded Metal5 of ``cap_array`` to VSSA, and the coupling
-       check does not fail on floating metal.
+       ``signoff run``. The shield part is covered by ``make
+       check-floating``, a check of its own rather than part of the coupling
+       check. It traces every piece of metal of ``cap_array``, ``cap_pair``
+       and ``ota`` to a device terminal or to the VSSA label and fails on
+       anything else. tests/test_floating.py cuts the ties of a TopMetal1
+       shield and of a Metal5 strip of ``cap_array`` and of the middle VSSA
+       shield spine of ``ota``, and each is reported floating. The planted
+       fault ``shield_tie_cut`` leaves the far shields of the array without
+       their TopVia1 and is caught in the fault run. A shield cut from VSSA
+       but joined to a signal net still passes, because the check traces
+       nets and not pieces. That case stands as a listed expected failure.
    * - D2
      - MIM.c makes every unit's top-plate lead cross its own bottom plate,
        about 0.18 fF a unit and 0.72 fF a capacitor, so a flat 0.1 fF limit on

@@ -14,10 +14,11 @@ folded cascode on sg13_hv_nmos and sg13_hv_pmos at 3.3 V, with an NMOS input
 pair, PMOS current sources and cascodes at the folding nodes, and NMOS
 cascodes and sinks at the outputs. Each input device drives its folding node
 through an NMOS cascode (MQP, MQN), so the input gate-drain charge does not
-follow the folding node. The block joins two cells, ``ota_amp`` (amplifier and
+follow the folding node. The block joins two blocks, ``ota_amp`` (amplifier and
 bias generator) and ``ota_cmfb`` (switched-capacitor CMFB and the PHI1 output
-short). All three are block descriptions in ``cells/`` whose netlists are
-written from their instances, and their layout is not drawn yet.
+short). All three are placed block descriptions in ``cells/``. Their netlists
+are written from their instances and their layouts by the assembler from the
+same instances, routes and rings (section 6).
 
 The output common mode is held by a switched-capacitor CMFB on the tail gate
 CMC. Sense capacitors of 100 fF couple each output to CMC. In PHI2 a refresh
@@ -37,18 +38,18 @@ NMOS bias lines from VSSA and decoupled to VSSA (design review S1).
 
 The ports of ``ota`` are listed below, in the order of the subcircuit.
 
-=========== ========= ========================================================
-Port        Direction Function
-=========== ========= ========================================================
-VINP, VINN  in        summing nodes of the stage
-VOUTP, VOUTN out      differential outputs, VOUTP rises with VINP
-VCM         in        common-mode reference, 1.65 V
-IBIAS       in        bias reference, 20 uA into the cell
-PHI1        in        sample phase: refresh sharing and output short
-PHI2        in        amplify phase: refresh of the CMFB capacitors
-VDDA, VSSA  supply    analog supply and ground
-VSUB        supply    substrate ring, no device in the schematic
-=========== ========= ========================================================
+============= ========= ========================================================
+Port          Direction Function
+============= ========= ========================================================
+VINP, VINN    in        summing nodes of the stage
+VOUTP, VOUTN  out       differential outputs, VOUTP rises with VINP
+VCM           in        common-mode reference, 1.65 V
+IBIAS         in        bias reference, 20 uA into the cell
+PHI1          in        sample phase: refresh sharing and output short
+PHI2          in        amplify phase: refresh of the CMFB capacitors
+VDDA, VSSA    supply    analog supply and ground
+VSUB          supply    substrate ring, no device in the schematic
+============= ========= ========================================================
 
 ``ota_amp`` and ``ota_cmfb`` share two more ports, CMC (the tail gate) and
 VBT (the tail bias that the CMFB refreshes against), which are internal nets
@@ -89,7 +90,8 @@ common-mode phase margin and 0.22 V of headroom.
 =======
 
 The bias lines are listed below. Levels are from the ota_op testbench on the
-schematic at zero output swing (run named in section 6).
+schematic at zero output swing (``signoff sim signoff/mdac.toml ota_op
+--schematic`` on commit c706380).
 
 ======== =============================================== ========= ======= ======= =======
 Line     Made by                                         Decoupled tt (V)  ss_hot  ff_cold
@@ -130,52 +132,218 @@ S7, S8          VOUTP to VOUTN in PHI1                          NMOS 10 um, PMOS
 I1, I2          PHI1B and PHI2B                                 NMOS 1 um, PMOS 2 um
 =============== =============================================== ===================
 
-6. Performance on the Schematic
+6. Layout
+=========
+
+Every transistor of the OTA sits in a grid cell of one matched group, drawn
+by the MOS builder with its own rings (doc/hv_devices.rst section 1). Each
+cell holds one row of fingers, so that no finger is more than about 13 um
+from a tap, well inside the 20 um of the kit's latch-up rules LU.a and LU.b
+for 10 um fingers. MSP and MSN are therefore split over five instances of
+``ota_src`` and MKP and MKN over three of ``ota_sink``, all rows alike. The
+cells are listed below with their rows. D is a dummy finger and R is the left
+part L reversed with the devices exchanged.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 16 30 14
+
+   * - Cell
+     - Devices
+     - Fingers (x placed)
+     - Row
+     - Centroid
+   * - ota_in
+     - MIP, MIN
+     - 39 each
+     - D L D R D, one island break a half
+     - checked
+   * - ota_incas
+     - MQP, MQN
+     - 6 each
+     - D L D L reversed D
+     - checked
+   * - ota_tail
+     - MT, MB9
+     - 27 and 1
+     - MB9 in the middle of MT
+     - not matched
+   * - ota_src
+     - MSP, MSN
+     - 31 each (x5)
+     - D L D R D, one island break a half
+     - checked
+   * - ota_pbias
+     - MB3, MB6, MB8
+     - 5 each
+     - interleaved pairs
+     - not matched
+   * - ota_pcas
+     - MCP, MCN
+     - 28 each
+     - D L D R D, L = ABBA x 7
+     - checked
+   * - ota_ncas
+     - MNP, MNN
+     - 22 each
+     - D L D L reversed D
+     - checked
+   * - ota_sink
+     - MKP, MKN
+     - 26 each (x3)
+     - D L D L reversed D
+     - checked
+   * - ota_nbias
+     - MB1, MB2, MB4
+     - 4 each
+     - D A A B B C C C C B B A A D
+     - checked
+   * - ota_mb5, ota_mb7, ota_mb10
+     - MB5, MB7, MB10
+     - 1, 1, 2
+     - D A D, D A A D
+     - single device
+   * - ota_cmfb_n, ota_cmfb_p
+     - CMFB switches and inverters
+     - 1 each
+     - P side mirrored onto N side in each chain
+     - not matched
+   * - ota_cmfb_sn, ota_cmfb_sp
+     - S7, S8
+     - 2 each
+     - D A A D
+     - single device
+
+Odd finger counts cannot be mirrored onto themselves, so the input pair and
+the sources use rows whose right half is the left half reversed with the
+devices exchanged, around a centre dummy. Each half is broken once more so
+that both halves hold the same number of island gaps, which puts both drain
+centroids on the centre dummy. The checked cells all pass ``make
+check-centroid`` at 0.00 dbu. The tail and its replica (27 to 1) and the
+three PMOS bias devices (5 fingers each) cannot share one centroid with odd
+counts. The bias references MB1, MB3 and MB9 also sit in other cells than
+the devices they set, so the bias currents carry the gradient between those
+cells. Neither affects the offset, which is set by the matched halves.
+
+``ota_amp`` stands its cells in twelve tiers with their pins facing down
+into a channel of Metal4 trunks, one a net. A net that leaves its tier runs
+on a Metal5 spine right of the cells, one a net, and the six decoupling
+capacitors stand right of the spines with their plates tapped down onto
+trunks of their own. From the top the tiers are the five source rows, the
+PMOS cascodes with MB5, the NMOS cascodes, the input pair between the tail
+and the input cascodes, the three sink rows, and the PMOS and NMOS bias. Every
+matched cell but the input cascodes is centred on one axis, so the P and N
+halves of the amplifier mirror each other about it in every tier, and the
+other cells stand beside them. The P and N wires of every pair lie side by
+side between bias or supply wires, on the spines and in the channels, so
+that neither half couples to a signal of the other. VINP and VINN leave the
+input channel downwards to the foot of the block on spines that have a VSSA
+shield spine on each side, and their trunks lie between VSSA shield trunks.
+No output wire crosses or runs beside an input wire, and every shield is
+traced to VSSA by ``make check-floating``.
+
+``ota_cmfb`` stands its four switch cells in one tier, and its four
+capacitors right of its spines with their plates tapped into the same
+channel. The clocks keep to the top of that channel, away from the outputs. It sits above ``ota_amp`` in ``ota`` with the spines of their shared
+nets on one x, so each shared net is joined by a straight Metal5 jumper. The
+p+ substrate ring closes round both blocks and is tied to VSUB. The
+picture below is drawn from the built GDS by ``make doc/ota.png``
+(``alrune/views/png.py``).
+
+.. image:: ota.png
+   :width: 60 %
+
+The layout passes drc, lvs (pins and device sizes of every cell and block)
+and pex in ``signoff run signoff/mdac.toml`` on commit e8b9cfb, and so do
+``make check-centroid``, ``make check-rings`` (the ring of ``ota`` and the
+rings of every cell) and ``make check-floating``. The bounding box
+(``ota.area_um2``) is 151590 um2 (323.2 um by 469.1 um), of which
+``ota_amp`` takes 128820 um2 and ``ota_cmfb`` 10127 um2, from the same run.
+
+7. Performance after Extraction
 ===============================
 
-The figures below are those of ``signoff sim signoff/mdac.toml BENCH
---schematic`` on commit c706380, with BENCH loopgain and ota_op. The loopgain
-testbench puts the OTA in the amplification-phase network (C1 = C2 = 1 pF per
-side as cap_cmim and 1.3 pF of next stage per side) with PHI2 held. It breaks
-the differential loop at the outputs of ``ota`` with a probe pair in
-antiphase, and the common-mode loop between ``ota_amp`` and ``ota_cmfb`` with
-the pair in phase. Each probe is run as a voltage and as a current injection,
-and the loop gain follows from both (Middlebrook's double injection). The
-OTA gain is the loop gain at 100 Hz divided by the feedback factor of the
-same run. Charge-held nodes (summing nodes and CMC) are set through 1 GH
-inductors from sources at their steady state.
+The loopgain testbench puts the OTA in the amplification-phase network (C1 =
+C2 = 1 pF per side as cap_cmim and 1.3 pF of next stage per side) with PHI2
+held. It breaks the differential loop at the outputs of ``ota`` with a probe
+pair in antiphase, and the common-mode loop between ``ota_amp`` and
+``ota_cmfb`` with the pair in phase. Each probe is run as a voltage and as a
+current injection, and the loop gain follows from both (Middlebrook's double
+injection). The OTA gain is the loop gain at 100 Hz divided by the feedback
+factor of the same run. Charge-held nodes (summing nodes and CMC) are set
+through 1 GH inductors from sources at their steady state.
 
-============================================= ======== ======== ========
-Figure                                        tt       ss_hot   ff_cold
-============================================= ======== ======== ========
-OTA gain at -0.5 V per side (dB)              92.21    91.37    92.16
-OTA gain at 0 (dB)                            94.02    93.98    93.78
-OTA gain at +0.5 V per side (dB)              92.21    91.37    92.16
-ota_gain_db, lowest of the three (dB)         92.21    91.37    92.16
-Loop gain at that swing (dB)                  82.93    82.40    82.46
-Feedback factor at DC                         0.343    0.356    0.327
-Differential unity-gain frequency (MHz)       117.2    96.7     143.4
-Differential phase margin (deg)               69.8     71.5     67.8
-Common-mode loop gain (dB)                    73.2     73.3     72.0
-Common-mode unity-gain frequency (MHz)        35.3     31.0     40.2
-Common-mode phase margin (deg)                82.6     82.8     82.4
-Smallest Vds - Vdsat (V), MSN at -0.5 V       0.209    0.236    0.183
-Supply current from VDDA (mA)                 1.369    1.362    1.378
-============================================= ======== ======== ========
+The figures below are those of ``signoff sim signoff/mdac.toml loopgain
+--corner C`` on the extracted layout (ext) and with ``--schematic`` (sch),
+both on commit e8b9cfb. The extracted netlists are Magic's, with wiring
+capacitance and every finger a device of its own.
 
-The OTA gain holds the plan's 81 dB target with 10.4 dB to spare at the
-lowest corner (ss_hot), and the specification's 66 dB with 25.4 dB. Both
-loops keep more than 60 degrees of phase margin at every corner. The
-supply current does not include IBIAS.
+============================================= ====== ====== ====== ====== ====== ======
+Figure                                        tt            ss_hot        ff_cold
+--------------------------------------------- ------------- ------------- -------------
+\                                             sch    ext    sch    ext    sch    ext
+============================================= ====== ====== ====== ====== ====== ======
+OTA gain at -0.5 V per side (dB)              92.21  92.21  91.37  91.37  92.16  92.16
+OTA gain at 0 (dB)                            94.02  94.02  93.98  93.98  93.78  93.78
+OTA gain at +0.5 V per side (dB)              92.21  92.21  91.37  91.37  92.16  92.16
+ota_gain_db, lowest of the three (dB)         92.21  92.21  91.37  91.37  92.16  92.16
+Loop gain at that swing (dB)                  82.93  82.64  82.40  82.15  82.46  82.15
+Feedback factor at DC                         0.343  0.332  0.356  0.346  0.327  0.316
+Differential unity-gain frequency (MHz)       117.9  101.1  97.3   84.2   144.4  122.6
+Differential phase margin (deg)               69.5   65.6   71.3   67.1   67.5   63.9
+Common-mode loop gain at 100 Hz (dB)          73.2   52.1   73.3   52.7   72.0   51.3
+Common-mode unity-gain frequency (MHz)        35.5   30.4   31.1   26.6   40.4   34.7
+Common-mode phase margin (deg)                82.7   83.8   83.0   84.0   82.5   83.7
+Supply current from VDDA (mA)                 1.369  1.369  1.362  1.362  1.378  1.378
+============================================= ====== ====== ====== ====== ====== ======
+
+The extracted OTA holds the specification's 66 dB with 25.4 dB to spare at
+its lowest corner (ss_hot), and its gain is the schematic's within 0.003 dB
+at every corner and swing. The wiring adds capacitance at the summing nodes,
+the outputs and the folding nodes. The feedback factor falls by about 3 %,
+the differential unity-gain frequency by 13 to 15 %, and the differential
+phase margin by about 4 degrees, to 63.9 degrees at ff_cold. The supply
+current does not include IBIAS and is the same in both.
+
+The common-mode loop gain at 100 Hz falls from 72 to 73 dB to 51 to 53 dB
+after extraction, while its unity-gain frequency and phase margin hardly
+move. The loss comes from the wiring capacitance at CMC inside the extracted
+``ota_amp``. The checks below were run once on ff_cold decks derived from
+the extracted netlists and are not committed.
+
+* With the schematic ``ota_amp`` and the extracted ``ota_cmfb`` the loop
+  reads 73.4 dB, and with the extracted ``ota_amp`` and the schematic
+  ``ota_cmfb`` 50.8 dB (layout of 3ddaedd).
+* The gain from CMC to the output common mode, with CMC driven directly, is
+  48.4 dB extracted and 48.2 dB on the schematic (layout of 3ddaedd).
+* Without the extracted capacitances from CMC to the other signal and bias
+  nets of ``ota_amp`` the loop reads 73.0 dB. Without those to VSSA, VSUB
+  and VDDA it stays at 50.9 dB. Without the largest single couplings it
+  also stays near 51 dB: CMC to FP, 15.8 fF on the layout of 3ddaedd, and
+  CMC to VBT, 38.6 fF, and CMC to TAIL, 9.4 fF, on the layout of e8b9cfb.
+
+Rewiring CMC between quiet wires in e8b9cfb brought its couplings to FP and
+FN down to 0.91 fF each, equal on both halves, but left the loop gain where
+it was. Which combination of couplings costs the 21 dB is not known yet, nor
+whether the double-injection probe reads a loop gain of this size reliably
+at 100 Hz where both sides of the break are capacitive. 51 dB still holds
+the output common mode within a few millivolts of its target.
+
+The smallest saturation margin is read by the ota_op testbench on the
+schematic only, because it probes devices by their names. It is 0.209 V at
+tt, 0.236 V at ss_hot and 0.183 V at ff_cold (MSN at -0.5 V), from
+``signoff sim signoff/mdac.toml ota_op --schematic --corner C`` on commit
+e8b9cfb.
 
 The probe figure is compared once with a second simulation at tt: the
 ota_openloop testbench drives the inputs of the same netlist directly and
 holds the output difference with feedback that acts at DC only.
-tests/test_loop_reference.py runs both testbenches and holds each swing's
-gain within 0.5 dB. The ota_openloop figures are 92.21, 94.02 and 92.21 dB at
-tt on the same commit, equal to the probe's within 0.002 dB.
+tests/test_loop_reference.py runs both testbenches on the schematic and
+holds each swing's gain within 0.5 dB. The ota_openloop figures on the
+schematic of c706380 were 92.21, 94.02 and 92.21 dB at tt, equal to the
+probe's within 0.002 dB.
 
-7. Feedback Factor at DC
+8. Feedback Factor at DC
 ========================
 
 The finite-gain error of the residue is one over the loop gain, and the loop
@@ -196,12 +364,13 @@ half circuit has no input cascode. With 82.4 dB of loop gain the finite-gain sha
 sizing study's region budget closes at 0.0916 % against 0.1 % (doc/sizing.rst
 section 9).
 
-8. Open Items
+9. Open Items
 =============
 
-The layout of the three cells is not drawn, so the ota_dc_gain row is met on
-the schematic only and stays pending. The next-stage load is a bare 1.3 pF
-cap_cmim per side until the switch and comparator cells exist, when the
-half-scale input network replaces it. The sizing study's single-pole settling
-budget at ss_hot comes to 20.43 ns with this load, over the 20 ns row, and
-the stage's settling testbench decides it.
+The next-stage load is a bare 1.3 pF cap_cmim per side until the switch and
+comparator cells exist, when the half-scale input network replaces it. The
+sizing study's single-pole settling budget at ss_hot comes to 20.43 ns with
+this load, over the 20 ns row, and the stage's settling testbench decides
+it. The drop of the common-mode loop gain after extraction (section 7) is not
+explained. The bias references are not common-centroid with the devices
+they set (section 6).

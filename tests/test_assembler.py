@@ -225,6 +225,16 @@ BAD = [
     ("bad_route_list.toml",             5, "routes must be written as [[route]] tables"),
     ("bad_route_width.toml",           63, 'width = "wide" in [[route]] 5 must be a positive number of um'),
     ("bad_taps_type.toml",       36, "taps"),
+    ("bad_open_last.toml",             31, "route end at 45, -15 um is on no pin, route or ring of net G"),
+    ("bad_open_second.toml",           60, "route end at 29.04, -25 um is on no pin, route or ring of net OUT"),
+    ("bad_open_net.toml",              66, "route end at 20.4, -50 um is on no pin, route or ring of net DB"),
+    ("bad_tap_narrow.toml",            38, "a tap 1.6 um wide is under the 1.64 um minimum of TopMetal1"),
+    ("bad_tap_grid.toml",              44, "tap width 1.645 um of [[route]] 2 is not a whole number of 0.01 um"),
+    ("bad_routes_group.toml",          51, "routes.caps must be a list of route tables"),
+    ("bad_routes_width.toml",          47, 'width = "wide" in route 2 of routes.supplies must be a positive '
+                                           'number of um'),
+    ("bad_routes_end.toml",            47, "route end at 45, -21 um is on no pin, route or ring of net VSUB"),
+    ("bad_routes_end.toml",      47, "route 2 of routes.supplies"),
 ]
 
 
@@ -296,3 +306,110 @@ def test_ring_fault_in_assembler(name, word, tmp_path):
     with pytest.raises(AssemblyError) as caught:
         build_cell(ringed(name, tmp_path))
     assert str(caught.value) == f"{tmp_path / name}:30: {word}"
+
+
+# ------------------------------------------------------------------------------
+# Ports that start in the open
+# ------------------------------------------------------------------------------
+
+def built(name, folder):
+    done, gds, _ = run_build(CASES / name, folder)
+    assert done.returncode == 0, done.stderr
+    layout = kdb.Layout()
+    layout.read(str(gds))
+    return layout, layout.top_cell()
+
+
+def labels(layout, cell):
+    """(text, layer, purpose, x, y) of every label in a cell."""
+    found = []
+    for info in layout.layer_infos():
+        for shape in cell.shapes(layout.find_layer(info)).each(kdb.Shapes.STexts):
+            found.append((shape.text.string, info.layer, info.datatype, shape.text.x, shape.text.y))
+    return sorted(found)
+
+
+def test_port_route_starts_in_the_open(tmp_path):
+    layout, top = built("good_open_start.toml", tmp_path)
+    metal4 = layer("Metal4", "pin")
+    assert ("G", *metal4, -30000, -15000) in labels(layout, top)
+    assert build_cell(load(CASES / "good_open_start.toml"))[1]["G"][:2] == ("Metal4", (-30000, -15000))
+
+    # the open end is drawn Metal4 with no via under it
+    end = square(-30000, -15000, 400)
+    assert (end - region(layout, top, "Metal4")).is_empty()
+    for name in ("Via3", "Via4"):
+        assert (region(layout, top, name) & square(-30000, -15000, 1000)).is_empty()
+
+
+# ------------------------------------------------------------------------------
+# Via stacks
+# ------------------------------------------------------------------------------
+
+def test_one_via_array_where_routes_end_on_each_other(tmp_path):
+    # The Metal4 trunk ends on the Metal5 spine and the spine ends on the
+    # trunk, both 1 um wide at C1.bottom, x = 0.4 um. A 1 um crossing holds
+    # 2 x 2 Via4, and a second array would double the count.
+    layout, top = built("good_crossing.toml", tmp_path)
+    crossing = kdb.Region(kdb.Box(-100, -10500, 900, -9500))
+    vias = region(layout, top, "Via4")
+    assert (vias - crossing).is_empty()
+    assert vias.count() == 4
+    assert vias.merged().count() == 4
+
+
+# ------------------------------------------------------------------------------
+# Tap widths
+# ------------------------------------------------------------------------------
+
+def test_tap_table_gives_its_own_width(tmp_path):
+    layout, top = built("good_tap_width.toml", tmp_path)
+    pins = mirror_pins()
+
+    # TopMetal1 from C1.top down to the OUT route at y = -17 um
+    [tap] = list(region(layout, top, "TopMetal1").each())
+    box = tap.bbox()
+    assert box.width() == 1640
+    assert (box.center().x, box.top) == (29040, -17000 + 820)
+    assert not (region(layout, top, "TopVia1") & square(29040, -17000, 700)).is_empty()
+
+    # the string taps keep the route's tap_width of 0.8 um
+    metal3 = region(layout, top, "Metal3")
+    for x in (pins["D2"][0], 60000 - pins["D2"][0]):
+        [wire] = list((metal3 & kdb.Region(kdb.Box(x - 1000, -17000, x + 1000, -16000))).each())
+        assert wire.bbox().width() == 800, x
+
+
+# ------------------------------------------------------------------------------
+# Route groups
+# ------------------------------------------------------------------------------
+
+def test_grouped_routes_draw_as_tables(tmp_path):
+    # good_routes.toml is good_block.toml with its last three routes in two
+    # [routes] groups, in the same order
+    grouped, grouped_top = built("good_routes.toml", tmp_path / "grouped")
+    tables, tables_top = built("good_block.toml", tmp_path / "tables")
+    order = [[route.net for route in load(CASES / name).routes] for name in ("good_routes.toml", "good_block.toml")]
+    assert order[0] == order[1]
+
+    infos = {(info.layer, info.datatype) for info in grouped.layer_infos()}
+    assert infos == {(info.layer, info.datatype) for info in tables.layer_infos()}
+    for number, purpose in infos:
+        first = kdb.Region(grouped_top.shapes(grouped.find_layer(number, purpose)))
+        second = kdb.Region(tables_top.shapes(tables.find_layer(number, purpose)))
+        assert (first ^ second).is_empty(), (number, purpose)
+    assert labels(grouped, grouped_top) == labels(tables, tables_top)
+
+
+# ------------------------------------------------------------------------------
+# OTA ports
+# ------------------------------------------------------------------------------
+
+def test_ota_labels_every_port_once():
+    block = load(ROOT / "cells" / "ota.toml")
+    canvas, pins = build_cell(block)
+    assert len(block.ports) == 11
+    found = labels(canvas.layout, canvas.cell)
+    assert sorted(text for text, *_ in found) == sorted(block.ports)
+    assert {(number, purpose) for _, number, purpose, _, _ in found} == {layer("Metal5", "pin")}
+    assert {pins[port][0] for port in block.ports} == {"Metal5"}

@@ -24,10 +24,6 @@ _spec = importlib.util.spec_from_file_location("shield_cases", CASES / "shield_c
 shield_cases = importlib.util.module_from_spec(_spec)
 _spec.loader.exec_module(shield_cases)
 
-_spec = importlib.util.spec_from_file_location("ota_shield_cases", CASES / "ota_shield_cases.py")
-ota_shield_cases = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(ota_shield_cases)
-
 # Loose rectangles are 4 um squares, in dbu at 1 nm
 SQUARE = 4000
 AWAY   = 10000
@@ -237,7 +233,7 @@ def test_built_ota_passes(ota):
 
 def test_ota_middle_shield_cut_fails(ota, tmp_path):
     gds = tmp_path / "ota.gds"
-    loose = ota_shield_cases.write(ota, gds)
+    loose = shield_cases.write("middle_shield", ota, gds)
     assert loose.left < 6200 < loose.right
     code, output = run(gds, "--ground", "VSSA")
     assert code == 1, output
@@ -248,8 +244,8 @@ def test_ota_middle_shield_cut_fails(ota, tmp_path):
 
 
 def test_ota_shield_case_needs_the_input_spines(built, tmp_path):
-    with pytest.raises(ota_shield_cases.CaseError, match="no Metal5 VINP label in the top cell cap_pair"):
-        ota_shield_cases.write(built["cap_pair"], tmp_path / "cut.gds")
+    with pytest.raises(shield_cases.CaseError, match="no Metal5 VINP label in the top cell cap_pair"):
+        shield_cases.write("middle_shield", built["cap_pair"], tmp_path / "cut.gds")
 
 
 # ------------------------------------------------------------------------------

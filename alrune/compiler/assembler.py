@@ -285,7 +285,7 @@ class _Assembly:
     def routes(self):
         drawn = []
         for number, route in enumerate(self.block.routes):
-            where = self.where(route.line)
+            where = f"{self.where(route.line)}: {route.label}" if route.label else self.where(route.line)
             width = nm(route.width)
             if width < MIN_WIDTH[route.layer]:
                 raise AssemblyError(f"{where}: width {route.width:g} um is under the "

@@ -218,6 +218,7 @@ class Route:
     taps:  list
     line:  int
     tap_width: float = 0.0
+    label:     str   = ""
 
 
 @dataclass
@@ -939,7 +940,7 @@ def _routes(top, nets):
             if not _on_grid(value, 2 * DRAWING_GRID):
                 raise entry.error(entry.line(key), f"{key} {value:g} um of {entry.label} is not a whole number "
                                                    f"of {2 * DRAWING_GRID:g} um")
-        routes.append(Route(net, layer, width, points, taps, entry.line(), tap_width))
+        routes.append(Route(net, layer, width, points, taps, entry.line(), tap_width, entry.label))
     return routes
 
 

@@ -1,5 +1,5 @@
 # ==============================================================================
-# shield_cases.py  Shield ties cut out of a built MIM array
+# shield_cases.py  Shield ties cut out of built layouts
 # ==============================================================================
 
 import sys
@@ -7,39 +7,17 @@ from pathlib import Path
 
 import klayout.db as kdb
 
-from alrune.pdk import layer
+# The shared copier sits one folder up, and this file is loaded by path or run
+# from the shell, so neither finds it as a package.
+sys.path.append(str(Path(__file__).resolve().parents[1]))
 
-USAGE = "usage: python3 shield_cases.py far_shield|row_strip SOURCE.gds TARGET.gds"
-SLIT  = 500
+from gds_cases import CaseError, command, copy  # noqa: E402
 
-
-class CaseError(Exception):
-    pass
-
-
-class Sheet:
-    """A flattened layout whose layers are read and redrawn by name."""
-
-    def __init__(self, source):
-        self.layout = kdb.Layout()
-        self.layout.read(str(source))
-        self.top = self.layout.top_cell()
-        self.layout.flatten(self.top.cell_index(), -1, True)
-
-    def shapes(self, name):
-        return self.top.shapes(self.layout.layer(*layer(name)))
-
-    def region(self, name):
-        return kdb.Region(self.shapes(name)).merged()
-
-    def redraw(self, name, region):
-        shapes = self.shapes(name)
-        shapes.clear()
-        shapes.insert(region)
+SLIT = 500
 
 
 # ------------------------------------------------------------------------------
-# Cases
+# MIM arrays
 # ------------------------------------------------------------------------------
 
 def far_shield(sheet):
@@ -114,7 +92,53 @@ def row_strip(sheet):
     return piece.bbox()
 
 
-CASES = {"far_shield": far_shield, "row_strip": row_strip}
+# ------------------------------------------------------------------------------
+# OTA input shields
+# ------------------------------------------------------------------------------
+
+def _spine(sheet, metal, net):
+    """Box of the Metal5 polygon under the top-cell label of a net."""
+    point = sheet.labels.get(net)
+    if point is None:
+        raise CaseError(f"no Metal5 {net} label in the top cell {sheet.top.name}")
+    found = [polygon.bbox() for polygon in metal.each() if polygon.inside(point)]
+    if not found:
+        raise CaseError(f"{net} label of {sheet.top.name} lies on no Metal5")
+    return found[0]
+
+
+def middle_shield(sheet):
+    """Remove every Via4 under the VSSA shield spine between the VINP and VINN spines.
+
+    In ota_amp that is the Metal5 spine at x = 6.2 um, tied at both ends by
+    Via4 stacks onto the Metal4 VSSA trunks at y = -238.1 and -383.2 um, so
+    the spine is left without a tie. The shields at x = 3.0 and 9.4 um are
+    kept.
+    """
+    metal = sheet.region("Metal5")
+    west, east = sorted((_spine(sheet, metal, net) for net in ("VINP", "VINN")), key=lambda box: box.left)
+    channel = kdb.Box(west.right, max(west.bottom, east.bottom), east.left, min(west.top, east.top))
+    strips = [polygon for polygon in metal.each()
+              if polygon.bbox().overlaps(channel)
+              and west.right <= polygon.bbox().left and polygon.bbox().right <= east.left]
+    if len(strips) != 1:
+        raise CaseError(f"{len(strips)} Metal5 strips between the VINP and VINN spines of {sheet.top.name}, "
+                        f"1 expected")
+    strip = kdb.Region(strips[0])
+    box = strip.bbox()
+
+    # Both end stacks must be there to cut
+    vias = kdb.Region(sheet.shapes("Via4"))
+    ties = vias.interacting(strip)
+    middle = box.center().y
+    if not any(via.bbox().top < middle for via in ties.each()) \
+            or not any(via.bbox().bottom > middle for via in ties.each()):
+        raise CaseError(f"shield strip at {box} is not tied by Via4 at both ends")
+    sheet.redraw("Via4", vias.not_interacting(strip))
+    return box
+
+
+CASES = {"far_shield": far_shield, "row_strip": row_strip, "middle_shield": middle_shield}
 
 
 # ------------------------------------------------------------------------------
@@ -123,29 +147,8 @@ CASES = {"far_shield": far_shield, "row_strip": row_strip}
 
 def write(case, source, target):
     """Write a flattened copy of source with one shield cut loose; return the loose piece's box."""
-    if case not in CASES:
-        raise CaseError(f"unknown case {case}, expected {' or '.join(CASES)}")
-    if not Path(source).is_file():
-        raise CaseError(f"GDS file not found: {source}")
-    sheet = Sheet(source)
-    box = CASES[case](sheet)
-    sheet.layout.write(str(target))
-    return box
-
-
-def main(argv=None):
-    args = sys.argv[1:] if argv is None else list(argv)
-    if len(args) != 3:
-        print(USAGE, file=sys.stderr)
-        return 2
-    try:
-        box = write(*args)
-    except CaseError as error:
-        print(f"shield_cases: {error}", file=sys.stderr)
-        return 1
-    print(f"{args[0]} cut loose at {box}")
-    return 0
+    return copy(CASES, case, source, target, label_layer="Metal5")
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(command("shield_cases", CASES, write, done=lambda case, box: f"{case} cut loose at {box}"))

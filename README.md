@@ -21,14 +21,35 @@ drc, lvs and pex of the `signoff` command.
 | `hv_mirror_nmos` | interdigitated 1:1:1 sg13_hv_nmos mirror with dummies, isolated p-well, n-well and p+ substrate rings |
 | `hv_mirror_pmos` | interdigitated 1:1:1 sg13_hv_pmos mirror with dummies, n+ tap and p+ substrate rings |
 
-The blocks below list instances of cells and primitive devices. Their
-netlists are built and compared with the committed views, and they are
-judged by their testbenches on the schematic until their layouts exist.
+The grid cells below hold the transistors of the OTA, one matched group a
+cell. Each sits in its own rings, one row of fingers a cell to keep every
+finger within the kit's latch-up distance of a tap. The matched cells put the
+drain centroids of their two halves on one point.
+
+| Cell        | Devices                                                              |
+|-------------|----------------------------------------------------------------------|
+| `ota_in`    | input pair MIP, MIN, 39 fingers each, matched                        |
+| `ota_incas` | input cascodes MQP, MQN, matched                                     |
+| `ota_tail`  | tail MT and its replica MB9                                          |
+| `ota_src`   | one fifth of the PMOS sources MSP, MSN, matched, placed five times   |
+| `ota_pbias` | PMOS bias fingers MB3, MB6, MB8                                      |
+| `ota_pcas`  | PMOS cascodes MCP, MCN, matched                                      |
+| `ota_ncas`  | NMOS cascodes MNP, MNN, matched                                      |
+| `ota_sink`  | one third of the NMOS sinks MKP, MKN, matched, placed three times    |
+| `ota_nbias` | NMOS bias fingers MB1, MB2, MB4, matched                             |
+| `ota_mb5`, `ota_mb7`, `ota_mb10` | cascode and input-cascode bias diodes           |
+| `ota_cmfb_n`, `ota_cmfb_p`, `ota_cmfb_sn`, `ota_cmfb_sp` | CMFB switches, clock inverters and the PHI1 output short |
+
+The blocks below list instances of cells and primitive devices, each with a
+position and an orientation, and the routes and rings that join them. The
+assembler places the instances as cell references and draws the routes with
+their vias. The netlister reads the instances alone, so LVS proves that the
+drawn wires make the nets that the description names.
 
 | Block       | Description                                                          |
 |-------------|----------------------------------------------------------------------|
-| `ota`       | folded-cascode OTA of stage 1, `ota_amp` and `ota_cmfb` joined       |
-| `ota_amp`   | NMOS input pair, tail, PMOS sources and cascodes, NMOS cascodes and sinks, bias generator fed by IBIAS |
+| `ota`       | folded-cascode OTA of stage 1, `ota_amp` and `ota_cmfb` joined, p+ substrate ring |
+| `ota_amp`   | input pair, tail, PMOS sources and cascodes, NMOS cascodes and sinks, bias generator fed by IBIAS, bias decoupling |
 | `ota_cmfb`  | switched-capacitor CMFB on the tail gate and the PHI1 output short   |
 
 ## 2. Set-up
@@ -54,8 +75,10 @@ The targets below are used while designing.
 | Target                | What it does                                                       |
 |-----------------------|--------------------------------------------------------------------|
 | `make views`          | copies the built netlists to `cells/*.spice`, the committed views  |
+| `make doc/ota.png`    | draws the built `ota` layout into `doc/ota.png`, the committed picture, with `alrune/views/png.py` |
 | `make check-centroid` | centroid coincidence of the MIM groups of `cap_array` and of the matched drain groups of every MOS pair and mirror (dummies not compared), on their GDS |
-| `make check-rings`    | every guard ring closed layer by layer, contacted on every side, around its gates and tied to its supply, nBuLay under every n-well ring for nmosi.d, on the GDS |
+| `make check-rings`    | every guard ring of the grid cells and of `ota` closed layer by layer, contacted on every side, around its gates and tied to its supply, nBuLay under every n-well ring for nmosi.d, on the GDS |
+| `make check-floating` | traces every piece of metal of `cap_array`, `cap_pair` and `ota` to a device or to the VSSA label, and fails on floating metal |
 | `make check-coupling` | extracts `cap_array` and `cap_pair` and prints every summing-node coupling and the C1/C2 ratio per side |
 | `make cap-mismatch`   | Monte Carlo of the C1/C2 ratio of the extracted `cap_array` (`SAMPLES=40`) |
 | `make hv-mismatch`    | Monte Carlo of the pair offsets and mirror ratios of the extracted and schematic HV MOS cells against a hand calculation (`SAMPLES=40`) |
@@ -65,10 +88,12 @@ The targets below are used while designing.
 | `make sizing`         | the stage-1 sizing study: writes `alrune/design/stage1.json` and `doc/sizing.rst` from the tables and the kit's models |
 | `make signoff`        | `signoff run signoff/mdac.toml` alone                              |
 
-The OTA testbenches run on the schematic with `signoff sim signoff/mdac.toml
-BENCH --schematic`, where BENCH is `loopgain` (OTA gain at three swings,
-differential and common-mode loops), `ota_op` (smallest saturation margin and
-supply current) or `ota_openloop` (the open-loop reference of the gain).
+The OTA testbenches run with `signoff sim signoff/mdac.toml BENCH`, on the
+extracted layout, or with `--schematic` on the schematic. BENCH is
+`loopgain` (OTA gain at three swings, differential and common-mode loops,
+supply current), `ota_op` (smallest saturation margin and supply current, on
+the schematic only because it probes devices by name) or `ota_openloop` (the
+open-loop reference of the gain).
 
 ## 4. Layout
 
@@ -78,8 +103,9 @@ The folders are arranged by what they produce.
 |-------------------|--------------------------------------------------------------------------|
 | `alrune/pdk`      | layer numbers read from the kit, rule table                              |
 | `alrune/devices`  | cap_cmim unit, MOS finger rows, ring bands and shape helpers             |
-| `alrune/compiler` | description reader, MIM tiler, MOS cell builder, netlister, build command, layout fingerprints |
-| `alrune/checks`   | centroid coincidence, guard rings and summing-node coupling              |
+| `alrune/compiler` | description reader, MIM tiler, MOS cell builder, block assembler, netlister, build command, layout fingerprints |
+| `alrune/checks`   | centroid coincidence, guard rings, floating metal and summing-node coupling |
+| `alrune/views`    | layout picture                                                           |
 | `alrune/design`   | kit corners and coefficients, gm/Id tables, stage scaling, half-circuit and full-OTA sizing, settling, loop, PSRR and budget study, simulation time estimate |
 | `cells`           | placement descriptions and committed netlist views                       |
 | `signoff`         | sign-off configuration, locked limits, open items                        |
