@@ -137,9 +137,10 @@ I1, I2          PHI1B and PHI2B                                 NMOS 1 um, PMOS 
 
 Every transistor of the OTA sits in a grid cell of one matched group, drawn
 by the MOS builder with its own rings (doc/hv_devices.rst section 1). Each
-cell holds one row of fingers, so that no finger is more than about 13 um
-from a tap, well inside the 20 um of the kit's latch-up rules LU.a and LU.b
-for 10 um fingers. MSP and MSN are therefore split over five instances of
+cell holds one row of fingers, so that every finger stays well inside the
+20 um from a tap of the kit's latch-up rules LU.a and LU.b, which drc checks.
+A second row of 10 um fingers would bring the middle of the cell close to
+that distance. MSP and MSN are therefore split over five instances of
 ``ota_src`` and MKP and MKN over three of ``ota_sink``, all rows alike. The
 cells are listed below with their rows. D is a dummy finger and R is the left
 part L reversed with the devices exchanged.

@@ -22,18 +22,6 @@ CASES  = ROOT / "tests" / "cases" / "assembly"
 MIRROR = CASES / "hv_mirror_pmos.toml"
 
 
-# known faults of the reader and the assembler
-RINGS    = "the reader keeps ring in GRID_ONLY, so a block refuses every [[ring]] table"
-NO_LINE  = "the message names the file but no line"
-NO_PLACE = "the ValueError of nm() names neither the file nor the line"
-CRASH    = "taps = 5 raises TypeError in the reader instead of a description error"
-TOP2     = "the reader takes TopMetal2, which the assembler has no rules for (KeyError)"
-
-
-def xfail(case, reason):
-    return pytest.param(*case, marks=pytest.mark.xfail(strict=True, reason=reason), id=case[0])
-
-
 def run_build(description, folder, with_gds=True):
     gds, spice = folder / "block.gds", folder / "block.spice"
     command = [sys.executable, "-m", "alrune.compiler", "build", str(description), "--netlist", str(spice)]

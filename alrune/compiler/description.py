@@ -839,7 +839,7 @@ def _placement(entry, name):
 # Routes and block rings
 # ------------------------------------------------------------------------------
 
-def _pin_ref(value, instances):
+def _pin_ref(value):
     """(instance, pin) of an 'INST.PIN' text, or None when it is not one."""
     if not isinstance(value, str) or value.count(".") != 1:
         return None
@@ -849,7 +849,7 @@ def _pin_ref(value, instances):
 
 def _point(entry, value, what):
     if isinstance(value, str):
-        if _pin_ref(value, None) is None:
+        if _pin_ref(value) is None:
             raise entry.error(entry.line("path"), f"{what} '{value}' of {entry.label} is not INSTANCE.PIN")
         return value
     if not isinstance(value, list) or len(value) != 2:
@@ -857,7 +857,7 @@ def _point(entry, value, what):
     point = []
     for coordinate in value:
         if isinstance(coordinate, str):
-            if _pin_ref(coordinate, None) is None:
+            if _pin_ref(coordinate) is None:
                 raise entry.error(entry.line("path"), f"{what} of {entry.label} names '{coordinate}', "
                                                       f"which is not INSTANCE.PIN")
             point.append(coordinate)
@@ -931,7 +931,7 @@ def _routes(top, nets):
                                                           f"one of {', '.join(ROUTE_LAYERS)}")
             else:
                 pin, layer_name, tap_width = value, "", 0.0
-            ref = _pin_ref(pin, None)
+            ref = _pin_ref(pin)
             if ref is None:
                 raise entry.error(entry.line("taps"), f"tap '{pin}' of {entry.label} is not INSTANCE.PIN")
             taps.append(Tap(ref[0], ref[1], layer_name, tap_width))
