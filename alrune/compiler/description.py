@@ -893,15 +893,20 @@ def _route_entries(top):
     return found
 
 
+def _block_net(entry, key, nets):
+    net = entry.text(key)
+    if net not in nets:
+        raise entry.error(entry.line(key), f"{key} '{net}' of {entry.label} is neither a port nor one of "
+                                           f"the nets in [cell]")
+    return net
+
+
 def _routes(top, nets):
     routes = []
     for keys, label, data in _route_entries(top):
         entry = _Table(top.path, top.source, data, keys, label)
         entry.known(ROUTE_KEYS)
-        net = entry.text("net")
-        if net not in nets:
-            raise entry.error(entry.line("net"), f"net '{net}' of {entry.label} is neither a port nor one of "
-                                                 f"the nets in [cell]")
+        net = _block_net(entry, "net", nets)
         layer = entry.text("layer")
         if layer not in ROUTE_LAYERS:
             raise entry.error(entry.line("layer"), f"layer '{layer}' of {entry.label} is not one of "
@@ -952,10 +957,7 @@ def _block_rings(top, nets, instances):
         if kind != "psub":
             raise entry.error(entry.line("kind"), f"kind '{kind}' of {entry.label} is not psub, the one ring "
                                                   f"a block draws")
-        supply = entry.text("supply")
-        if supply not in nets:
-            raise entry.error(entry.line("supply"), f"supply net '{supply}' of {entry.label} is neither a port "
-                                                    f"nor one of the nets in [cell]")
+        supply = _block_net(entry, "supply", nets)
         encloses = _names(entry, "encloses", names, "instance names", [])
         if not encloses:
             raise entry.error(entry.line("encloses"), f"{entry.label} encloses no instance")
