@@ -135,8 +135,9 @@ I1, I2          PHI1B and PHI2B                                 NMOS 1 um, PMOS 
 6. Layout
 =========
 
-Every transistor of the OTA sits in a grid cell of one matched group, drawn
-by the MOS builder with its own rings (doc/hv_devices.rst section 1). Each
+Every transistor of the OTA sits in a grid cell of one device group, a
+matched pair or a bias group, drawn by the MOS builder with its own rings
+(doc/hv_devices.rst section 1). Each
 cell holds one row of fingers, so that every finger stays well inside the
 20 um from a tap of the kit's latch-up rules LU.a and LU.b, which drc checks.
 A second row of 10 um fingers would bring the middle of the cell close to
