@@ -357,14 +357,16 @@ times C2. A first full-OTA search without input cascodes, whose results are
 not committed, gave 0.27 to 0.30 at DC, so 83 to 85 dB of OTA gain left only
 72 to 74 dB of loop gain (about 0.022 % of error at ss_hot). The
 input cascodes keep the folding node off the input drains, and the factor at
-DC is now 0.33 to 0.36. At tt it is 0.343 at 100 Hz and 0.366 from 1 MHz up
+DC is now 0.33 to 0.36 on the schematic and 0.32 to 0.35 after extraction
+(section 7). At tt it is 0.343 at 100 Hz and 0.366 from 1 MHz up
 (read from loop_2.txt of ``signoff sim signoff/mdac.toml loopgain --schematic
 --corner tt`` on ea2a7b4), so the pair's own gate capacitance sets most of
 it, and what still follows the folding node at low frequency costs 6 %. The
 sizing study's beta from the half circuit's Cin is 0.389 at tt, and that
-half circuit has no input cascode. With 82.4 dB of loop gain the finite-gain share is 0.008 % at ss_hot, and the
-sizing study's region budget closes at 0.0916 % against 0.1 % (doc/sizing.rst
-section 9).
+half circuit has no input cascode. With the extracted loop gain of 82.15 dB
+at ss_hot (section 7) the finite-gain share is 0.008 %, as it was with the
+schematic's 82.4 dB, and the sizing study's region budget closes at
+0.0916 % against 0.1 % (doc/sizing.rst section 9).
 
 9. Open Items
 =============
