@@ -10,6 +10,7 @@ CELLS    := $(basename $(notdir $(wildcard cells/*.toml)))
 LAYOUTS  := $(CELLS:%=build/gds/%.gds)
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIG   := signoff/mdac.toml
+MERGED   := $(filter-out cap_array cap_pair,$(CELLS))
 MATCHED  := cap_array hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos ota_in ota_incas ota_src ota_pcas ota_ncas ota_sink ota_nbias
 RINGED   := hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos ota_in ota_incas ota_tail ota_src ota_pbias ota_pcas ota_ncas ota_sink ota_nbias ota_mb5 ota_mb7 ota_mb10 ota_cmfb_n ota_cmfb_p ota_cmfb_sn ota_cmfb_sp ota
 
@@ -17,7 +18,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds the process kits)
 endif
 
-.PHONY: all views check-centroid check-rings check-coupling check-floating cap-mismatch hv-mismatch bench-tiler gmid-tables ota-search sizing test signoff clean
+.PHONY: all merged views check-centroid check-rings check-coupling check-floating cap-mismatch hv-mismatch bench-tiler gmid-tables ota-search sizing test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS) $(NETLISTS)
@@ -39,6 +40,13 @@ $(VENV)/.installed: pyproject.toml
 # a block reads the descriptions of the cells it places
 build/gds/%.gds build/netlist/%.spice: cells/%.toml $(wildcard cells/*.toml) $(SOURCES) $(VENV)/.installed
 	$(PY) -m alrune.compiler build $< --gds build/gds/$*.gds --netlist build/netlist/$*.spice
+
+# sign-off netlists: Magic's extraction with parallel fingers merged into m
+merged: $(MERGED:%=build/merged/%.spice)
+
+build/merged/%.spice: build/gds/%.gds build/netlist/%.spice
+	signoff extract $(CONFIG) $* -D merged=
+	$(PY) -m alrune.compiler.merged build/extracted/$*.spice $@
 
 # committed netlist views, held equal to the built ones by signoff's rebuilt check
 views: $(LAYOUTS) $(NETLISTS)
@@ -86,7 +94,7 @@ cap-mismatch: build/gds/cap_array.gds
 	$(PY) benches/cap_mismatch.py build/extracted/cap_array.spice --samples $(SAMPLES)
 
 hv-mismatch: build/gds/hv_pair_nmos.gds build/gds/hv_pair_pmos.gds build/gds/hv_mirror_nmos.gds build/gds/hv_mirror_pmos.gds
-	signoff extract $(CONFIG) hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos
+	signoff extract $(CONFIG) hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos -D merged=
 	$(PY) benches/hv_mismatch.py hv_pair_nmos hv_pair_pmos hv_mirror_nmos hv_mirror_pmos --samples $(SAMPLES)
 
 # compile time of square grids, for reading only
@@ -113,11 +121,11 @@ sizing: $(VENV)/.installed
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test: $(LAYOUTS) $(NETLISTS)
+test: $(LAYOUTS) $(NETLISTS) merged
 	$(PY) -m pytest -q
 	signoff run $(CONFIG)
 
-signoff: $(LAYOUTS) $(NETLISTS)
+signoff: $(LAYOUTS) $(NETLISTS) merged
 	signoff run $(CONFIG)
 
 clean:

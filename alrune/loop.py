@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from alrune.spice import BenchError, numbers, parse
+from alrune.spice import BenchError, parse, read_columns
 
 SCALE  = "frequency"
 LOOPS  = ("dm", "cm")
@@ -39,32 +39,8 @@ class Swing:
 
 def read_sweep(path):
     """Columns of an ngspice wrdata file, keyed by the names in its header row."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"loop file not found: {path}")
-    lines = path.read_text().splitlines()
-    if not lines or not lines[0].split():
-        raise BenchError(f"{path}: no header row")
-    names = lines[0].split()
-    doubled = sorted({name for name in names if names.count(name) > 1})
-    if doubled:
-        raise BenchError(f"{path}: column {', '.join(doubled)} appears twice")
-
-    rows = []
-    for number, line in enumerate(lines[1:], start=2):
-        fields = line.split()
-        if not fields:
-            continue
-        if len(fields) != len(names):
-            raise BenchError(f"{path}:{number}: {len(fields)} values under {len(names)} names")
-        rows.append(numbers(fields, f"{path}:{number}", "data row"))
-    if len(rows) < 2:
-        raise BenchError(f"{path}: {len(rows)} data rows, a sweep needs at least two")
-
-    table = np.array(rows)
-    columns = {name: table[:, index] for index, name in enumerate(names)}
-    frequency = column(columns, SCALE, path)
-    if not frequency[0] > 0 or not np.all(np.diff(frequency) > 0):
+    columns = read_columns(path, SCALE, "loop file")
+    if not columns[SCALE][0] > 0:
         raise BenchError(f"{path}: frequencies are not positive and rising")
     return columns
 

@@ -10,9 +10,12 @@ OTA loop gain in the amplification phase, differential and common-mode probes
 * run in turn (Middlebrook's double injection), so the loading on either side
 * of the break is exact. benches/loopgain.py reads the files written here.
 * The whole OTA has a supply of its own (vdda), whose current at each
-* operating point is printed as supply_ma.
+* operating point is printed as supply_ma. reference = 1 solves at
+* reltol = 1e-5, the reference setting.
 
 .param swing = 0
+.param reference = 0
+.csparam reference = {reference}
 
 * ------------------------------------------------------------------------------
 * Supplies and held phases
@@ -107,6 +110,9 @@ foreach level -0.5 0 0.5
   let index = index + 1
   alterparam swing = $level
   reset
+  if reference = 1
+    option reltol = 1e-5
+  end
 
   op
   let vod = v(xp) - v(xn)

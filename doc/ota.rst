@@ -277,8 +277,10 @@ through 1 GH inductors from sources at their steady state.
 
 The figures below are those of ``signoff sim signoff/mdac.toml loopgain
 --corner C`` on the extracted layout (ext) and with ``--schematic`` (sch),
-both on commit e8b9cfb. The extracted netlists are Magic's, with wiring
-capacitance and every finger a device of its own.
+both on commit e8b9cfb. The extracted netlists were then Magic's, with wiring
+capacitance and every finger a device of its own. The merged sign-off
+netlists of section 10 give the same figures to the printed digits at tt
+(``signoff sim`` on COMMIT_CLOCKED).
 
 ============================================= ====== ====== ====== ====== ====== ======
 Figure                                        tt            ss_hot        ff_cold
@@ -368,11 +370,156 @@ at ss_hot (section 7) the finite-gain share is 0.008 %, as it was with the
 schematic's 82.4 dB, and the sizing study's region budget closes at
 0.0916 % against 0.1 % (doc/sizing.rst section 9).
 
-9. Open Items
-=============
+9. Clocked Operation
+====================
 
-The next-stage load is a bare 1.3 pF cap_cmim per side until the switch and
-comparator cells exist, when the half-scale input network replaces it. The
+The ota_clocked testbench runs the OTA in the flip-around network of the
+stage at 20 MS/s. Each side samples its input on C1 and C2 (1 pF cap_cmim
+each) in PHI1, with its summing node held at VCM until PHI1E falls 0.5 ns
+before PHI1. In PHI2 C1 goes to VCM and C2 across the OTA, and 1.3 pF of next
+stage per side, reset to VCM in PHI1, joins the output. The switches of the
+network are ideal bench elements of 50 ohm from the inputs and 20 ohm
+elsewhere, so every charge injection in the run comes from the OTA's own
+CMFB switches. Clock edges take 0.1 ns and the non-overlap is 1 ns. CMC
+starts at its DC level, CMC - VBT = VOCM - VCM.
+
+The residues +1, -1, +0.48 and -0.48 V are held in turn for 40, 25, 25 and
+25 cycles, and a fifth segment holds -0.48 V with the input common mode
+50 mV up. The refresh closes only about a fifth of the common-mode error in a
+cycle, so each segment is read in its last cycle, and the post script
+(``benches/ota_clocked.py``, ``alrune/clocked.py``) fails unless the
+end-of-PHI2 common mode moved by less than 0.1 mV in that cycle (design
+review H1). The figures it prints are listed below.
+
+================== ===================================================================
+Figure             Definition
+================== ===================================================================
+cm_end_mv          largest distance of the output common mode from VCM at the end of PHI2 (0.1 ns before PHI2 falls), over the four residues, each also printed
+cm_spread_mv       largest minus smallest of those four common modes
+cm_20ns_mv         largest distance from VCM 20 ns into PHI2
+kick_mv            largest differential move in the 1 ns gap between PHI1 and PHI2
+cm_to_dm_uv        differential shift at the end of PHI2 for the 50 mV input common-mode step
+settle_ns          time from the start of PHI2 until the differential output stays within 0.05 % of its end value, largest of the four
+last_change_mv     largest end-of-PHI2 common-mode change in the last cycle of a segment
+seconds_per_cycle  ngspice's analysis time over the cycle count
+================== ===================================================================
+
+The figures below are those of ``signoff sim signoff/mdac.toml ota_clocked
+--corner C`` on the merged extracted netlist (ext) and with ``--schematic``
+(sch), both on commit COMMIT_CLOCKED. The own rows ota_cm_end (20 mV) and
+ota_cm_spread (5 mV) of ``signoff/mdac.toml`` hold these figures at every
+corner after extraction.
+
+============================================= ====== ====== ====== ====== ====== ======
+Figure                                        tt            ss_hot        ff_cold
+--------------------------------------------- ------------- ------------- -------------
+\                                             sch    ext    sch    ext    sch    ext
+============================================= ====== ====== ====== ====== ====== ======
+Common mode at end of PHI2, +1 V (mV)         26.37  93.51  16.26  79.18  39.73  109.56
+Common mode at end of PHI2, -1 V (mV)         26.37  60.94  16.25  49.12  39.74  74.11
+Common mode at end of PHI2, +0.48 V (mV)      26.42  85.08  16.33  71.50  39.74  100.28
+Common mode at end of PHI2, -0.48 V (mV)      26.42  69.54  16.36  57.17  39.73  83.34
+cm_end_mv (row limit 20)                      26.42  93.51  16.36  79.18  39.74  109.56
+cm_spread_mv (row limit 5)                    0.06   32.57  0.11   30.05  0.02   35.46
+cm_20ns_mv                                    26.33  92.84  16.25  78.36  39.66  109.03
+kick_mv                                       0.68   70.38  0.56   63.07  0.84   74.67
+cm_to_dm_uv                                   0.05   269.9  0.04   252.1  0.19   289.8
+settle_ns                                     7.20   10.70  9.29   12.33  7.32   9.15
+last_change_mv                                0.003  0.037  0.010  0.036  0.009  0.039
+seconds_per_cycle                             0.98   1.03   0.98   1.03   1.11   1.10
+============================================= ====== ====== ====== ====== ====== ======
+
+Both rows fail after extraction, and the OTA repair that follows this
+testbench is to meet them, so they stand open in ``signoff/pending``. The
+schematic also sits above VCM, from the charge that the CMFB switches inject
+on the sense and refresh capacitors, and by more than 20 mV at tt and
+ff_cold. After extraction the common mode rises 3 to 4 times further and moves
+with the residue by 30 to 35 mV, where the schematic moves by 0.1 mV or less.
+The differential output moves by 63 to 75 mV in the gap before PHI2 (0.6 to
+0.8 mV on the schematic), and a 50 mV step of the input common mode shifts it
+by 250 to 290 uV (under 0.2 uV). Both follow the unequal clock couplings of
+the layout, PHI1 to VOUTP against PHI1 to VOUTN and PHI2 to RN1 against PHI2
+to RP1.
+
+The end-of-PHI2 common mode converged (moved by less than 0.1 mV in one
+cycle) after 24 or 25 cycles of the first residue from the DC start, and after
+17 to 21 cycles of each further residue, so each count leaves at least 4
+cycles spare at every corner. The input common-mode step moves the output
+common mode up by 11 to 14 mV on both netlists, and that segment converges in
+2 to 5 cycles.
+
+The testbench runs at reltol = 1e-5 with TSTEP = 0.1 ns and no forced step.
+At reltol = 1e-4 the end-of-PHI2 common mode of the schematic at ff_cold
+alternated by 0.08 mV from one cycle to the next, which is too close to the
+0.1 mV convergence test. reltol = 1e-5 cost about 10 % more time on the
+merged netlist. tests/test_clocked_reference.py holds the first residue for
+30 cycles at tt on the merged netlist, as the testbench runs and at the
+reference setting (5 ps maximum step), and compares them cycle by cycle. The
+end-of-PHI2 common mode agreed within REF_CM mV in every cycle against the
+0.5 mV allowed, and settling within REF_SETTLE ns (run of COMMIT_REF).
+
+The settling preview of the same run is held against a single-pole estimate
+from the loop's unity-gain frequency, within a factor of 1.5. At tt the
+merged loop crosses unity at 101.07 MHz, a closed-loop time constant of
+1.575 ns. The record slews at 0.187 V/ns between 20 and 60 % of its 1.07 V
+step, against 0.22 V/ns by hand (half the 520 uA tail into about 2.4 pF a
+side, the next stage, the sense capacitor, the feedback network in series
+and the cascode drains). The estimate is 4.14 ns of slewing and 10.05 ns of
+linear settling into the band, 14.18 ns in all, so slewing takes 29 % of it.
+The testbench reads 10.70 ns, 0.75 of the estimate. The loop has 65.6
+degrees of phase margin, so the output overshoots by 0.6 % at 8 ns and enters
+the band before a single pole would. The settling row belongs to the MDAC and
+its own testbench, with the comparator delay and the precharged next stage.
+
+10. Merged Sign-off Netlist
+===========================
+
+Magic writes one device a finger, 791 MOS devices for ``ota``, and ngspice
+time grows with the device count. ``make merged`` therefore writes the
+netlist that sign-off simulates for every cell and block with MOS fingers:
+Magic's netlist from ``signoff extract`` with every set of parallel fingers
+(same model, L, W, gate, bulk and drain-source pair in either order) as one
+instance with m equal to the finger count and the mean ad, as, pd and ps
+(``alrune/compiler/merged.py``). ``ota`` comes to 55 MOS instances, and its
+10 cap_cmim units and 273 wiring capacitors stay as Magic wrote them. The
+kit's model scales the threshold mismatch of an m instance by m x W x L, as it
+does for the schematic's multi-finger device.
+
+tests/test_merged_equality.py runs both netlists of the same layout at tt at
+the reference setting. The loopgain figures agreed within LG_DB dB, and the
+two-cycle clocked record within EQ_CM mV of common mode and EQ_SETTLE ns of
+settling (run of COMMIT_EQ). The per-finger netlist took PF_SPC s a cycle at
+the reference setting and the merged one MG_SPC s. The clocked record of that
+test is short because of the per-finger netlist, so it asks no convergence.
+
+The testbench cycles that a CI run simulates are counted below against the
+budget of Alrune Architecture, section 11, which allows about 160 cycles for
+the clocked OTA.
+
+========================================== ====== ===============================
+Run                                        Cycles Setting
+========================================== ====== ===============================
+``signoff run``, ota_clocked at 3 corners  420    bench, merged
+tests/test_clocked_reference.py            60     30 bench and 30 reference, merged
+tests/test_merged_equality.py              4      reference, 2 merged and 2 per finger
+Total                                      484
+========================================== ====== ===============================
+
+The count is three times the budget, because each residue is held for its
+whole count instead of until it has converged. On the merged netlist a cycle
+took about 1.0 CPU s, so the sign-off runs come to about 7 CPU minutes and
+the wall time of CI stays within its limit (README, section 2). The two
+per-finger cycles at the reference setting cost more than all merged cycles
+together.
+
+11. Open Items
+==============
+
+The output common mode in clocked operation misses the own rows ota_cm_end
+(20 mV) and ota_cm_spread (5 mV) after extraction at every corner (section
+9), and the symmetry check of the extracted couplings is not written yet.
+Both come with the OTA repair that follows. The next-stage load is a bare
+1.3 pF cap_cmim per side until the switch and comparator cells exist, when the half-scale input network replaces it. The
 sizing study's single-pole settling budget at ss_hot comes to 20.43 ns with
 this load, over the 20 ns row, and the stage's settling testbench decides
 it. The drop of the common-mode loop gain after extraction (section 7) is not

@@ -167,7 +167,7 @@ def test_nothing_to_compare_fails():
 # ------------------------------------------------------------------------------
 
 def test_twenty_samples_of_every_cell(tmp_path):
-    commands = (["make", *[f"build/gds/{cell}.gds" for cell in HV]], ["signoff", "extract", "signoff/mdac.toml", *HV])
+    commands = (["make", *[f"build/gds/{cell}.gds" for cell in HV]], ["signoff", "extract", "signoff/mdac.toml", *HV, "-D", "merged="])
     for command in commands:
         done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=600)
         assert done.returncode == 0, done.stdout + done.stderr

@@ -2,33 +2,19 @@
 # test_loop_reference.py  Probe gain against ideal DC feedback at tt
 # ==============================================================================
 
-import re
-import shutil
-import subprocess
-from pathlib import Path
+from signoff_runs import Run, simulate_all
 
-import pytest
-
-ROOT   = Path(__file__).resolve().parents[1]
-CONFIG = "signoff/mdac.toml"
-SWINGS = (("m050", 1), ("000", 2), ("p050", 3))
-AGREE_DB = 0.5
-
-
-def simulate(bench):
-    """Figures that signoff sim prints for one bench at tt on the schematic."""
-    if shutil.which("signoff") is None:
-        pytest.fail("signoff is not on the path")
-    done = subprocess.run(["signoff", "sim", CONFIG, bench, "--schematic", "--corner", "tt"], cwd=ROOT,
-                          capture_output=True, text=True, timeout=600)
-    found = re.search(rf"^{bench} tt: (.*)$", done.stdout, re.MULTILINE)
-    assert done.returncode == 0 and found, done.stdout + done.stderr
-    return {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)", found[1])}
+SCHEMATIC = ("--schematic", "--corner", "tt")
+SWINGS    = (("m050", 1), ("000", 2), ("p050", 3))
+AGREE_DB  = 0.5
 
 
 def test_probe_gain_agrees_with_ideal_feedback():
-    probe = simulate("loopgain")
-    reference = simulate("ota_openloop")
+    runs = simulate_all([Run("loopgain_schematic", "loopgain", SCHEMATIC),
+                         Run("openloop_schematic", "ota_openloop", SCHEMATIC)])
+    probe, reference = runs["loopgain_schematic"].values, runs["openloop_schematic"].values
+    assert "ota_gain_m050_db" in probe, runs["loopgain_schematic"].text
+    assert "openloop_gain_db_1" in reference, runs["openloop_schematic"].text
     for label, index in SWINGS:
         assert reference[f"swing_{index}"] == {"m050": -0.5, "000": 0.0, "p050": 0.5}[label]
         difference = probe[f"ota_gain_{label}_db"] - reference[f"openloop_gain_db_{index}"]

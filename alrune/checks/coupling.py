@@ -10,6 +10,7 @@ from pathlib import Path
 
 from alrune.checks import command_line, load_description
 from alrune.pdk import KitError, kit_root
+from alrune.spice import scaled
 
 LIMIT      = 0.1
 FEMTO      = 1e-15
@@ -20,20 +21,6 @@ MODEL_LIB  = ("libs.tech", "ngspice", "models", "cornerCAP.lib")
 USAGE      = ("usage: python3 -m alrune.checks.coupling DESCRIPTION.toml EXTRACTED.spice "
               "REFERENCE.toml REFERENCE.spice")
 
-SCALES = {
-    "t":   1e12,
-    "g":   1e9,
-    "meg": 1e6,
-    "k":   1e3,
-    "m":   1e-3,
-    "mil": 25.4e-6,
-    "u":   1e-6,
-    "n":   1e-9,
-    "p":   1e-12,
-    "f":   1e-15,
-    "a":   1e-18,
-}
-NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?", re.IGNORECASE)
 
 # The limit is lowered by a round-off allowance, so an excess of 0.1 fF on
 # paper fails even when the subtraction lands a few ULP below it.
@@ -154,11 +141,10 @@ def _count_units(count):
 # ------------------------------------------------------------------------------
 
 def spice_number(text, where):
-    match = NUMBER.fullmatch(text)
-    if not match:
+    value = scaled(text)
+    if value is None:
         raise InputError(f"{where}: '{text}' is not a number")
-    scale = SCALES[match[2].lower()] if match[2] else 1.0
-    return float(match[1]) * scale
+    return value
 
 
 # ------------------------------------------------------------------------------

@@ -1,0 +1,5 @@
+* differ_w, extracted by Magic
+.subckt differ_w D G G2 S S2 VSS VSUB
+X0 D G S VSS sg13_hv_nmos ad=1p pd=2u as=1p ps=2u w=2u l=0.5u pre_layout=0
+X1 D G S VSS sg13_hv_nmos ad=1p pd=2u as=1p ps=2u w=2.2u l=0.5u pre_layout=0
+.ends differ_w

@@ -1,0 +1,5 @@
+* garbled_capacitor, extracted by Magic
+.subckt garbled_capacitor D G S VSS
+X0 D G S VSS sg13_hv_nmos ad=1p pd=2u as=1p ps=2u w=2u l=0.5u
+Cw0 D
+.ends garbled_capacitor

@@ -1,0 +1,7 @@
+* two_subckts, extracted by Magic
+.subckt first D G S VSS
+X0 D G S VSS sg13_hv_nmos ad=1p pd=2u as=1p ps=2u w=2u l=0.5u
+.ends first
+.subckt second D G S VSS
+X0 D G S VSS sg13_hv_nmos ad=1p pd=2u as=1p ps=2u w=2u l=0.5u
+.ends second

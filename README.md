@@ -9,8 +9,8 @@ a fully differential 1.5-bit MDAC on sg13_hv_nmos and sg13_hv_pmos at 3.3 V.
 
 ## 1. Cells
 
-The cells drawn so far are listed below. Each is signed off as drawn, with
-drc, lvs and pex of the `signoff` command.
+The cells drawn so far are listed below. Each is clean in the drc, lvs and
+pex checks of the `signoff` command.
 
 | Cell        | Description                                                          |
 |-------------|----------------------------------------------------------------------|
@@ -52,21 +52,49 @@ drawn wires make the nets that the description names.
 | `ota_amp`   | input pair, tail, PMOS sources and cascodes, NMOS cascodes and sinks, bias generator fed by IBIAS, bias decoupling |
 | `ota_cmfb`  | switched-capacitor CMFB on the tail gate and the PHI1 output short   |
 
-## 2. Set-up
+## 2. Set-up and Sign-off
 
 The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic,
 Netgen, KLayout, ngspice and the sign-off tool `signoff` on the path. Two
-commands are used.
+commands are used. Their wall times are those of one `.ci/run` on 2 cores
+(WALLTIME_RUN).
 
-| Command     | What it does                                                                 |
-|-------------|------------------------------------------------------------------------------|
-| `make`      | installs the Python dependencies into `.venv` and builds every layout and netlist from source |
-| `make test` | runs pytest, then `signoff run signoff/mdac.toml`                            |
+| Command     | What it does                                                                 | Wall time on 2 cores |
+|-------------|------------------------------------------------------------------------------|----------------------|
+| `make`      | installs the Python dependencies into `.venv` and builds every layout and netlist from source | WALLTIME_MAKE |
+| `make test` | makes the merged sign-off netlists, runs pytest, then `signoff run signoff/mdac.toml` | WALLTIME_TEST |
 
-`signoff` judges what the project has built and builds nothing itself. Its
-last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
-means that every failing item stands in `signoff/pending`, the list of open
-items, which CI prints on every run.
+`signoff` is the project's sign-off tool. It judges what the project has
+built and builds nothing itself. Every cell and block in section 1 is clean in
+its drc, lvs (pins and device sizes) and pex checks. Its last line is the
+verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
+item that fails stands in `signoff/pending`, the list of open items, and it
+exits 0, so `make test` passes while those items stand. CI prints that list
+on every run, and no release is made while it holds a row.
+
+The cells with MOS fingers are simulated on the project's own extracted
+netlists in `build/merged/`, written by `make merged`. Each is Magic's netlist
+from `signoff extract` with every set of parallel fingers (same model, L, W
+and nets, drain and source in either order) written as one instance with m
+equal to the finger count and the mean ad, as, pd and ps. Every capacitor is
+kept and MIM units are never merged. `signoff/mdac.toml` names them through
+the `extracted` key. `-D merged=` on any signoff command turns back to
+Magic's netlist with one device a finger.
+
+The results of a run are in `build/signoff/mdac/`: `report.json` holds the
+verdict, every figure and every check with its items, `spec/table.md` and
+`spec/values.csv` the figures of the specification table, and
+`spec/BENCH/POINT/` each bench run with its deck (`run.sp`), its ngspice log
+(`run.log`) and the output of its post script (`post.log`).
+
+A bench runs alone with `signoff sim`, for example at one corner on the
+extracted layout, or on the schematic:
+
+    signoff sim signoff/mdac.toml ota_clocked --corner ss_hot
+    signoff sim signoff/mdac.toml loopgain --corner tt --schematic
+
+CI runs `.ci/run`, which installs what it needs, prints `signoff/pending`,
+and calls `make` and `make test`.
 
 ## 3. Other targets
 
@@ -74,6 +102,7 @@ The targets below are used while designing.
 
 | Target                | What it does                                                       |
 |-----------------------|--------------------------------------------------------------------|
+| `make merged`         | extracts every cell and block with MOS fingers by `signoff extract` and writes its merged sign-off netlist to `build/merged/` (`alrune/compiler/merged.py`) |
 | `make views`          | copies the built netlists to `cells/*.spice`, the committed views  |
 | `make doc/ota.png`    | draws the built `ota` layout into `doc/ota.png`, the committed picture, with `alrune/views/png.py` |
 | `make check-centroid` | centroid coincidence of the MIM groups of `cap_array` and of the matched drain groups of every MOS pair and mirror (dummies not compared), on their GDS |
@@ -81,7 +110,7 @@ The targets below are used while designing.
 | `make check-floating` | traces every piece of metal of `cap_array`, `cap_pair` and `ota` to a device or to the VSSA label, and fails on floating metal |
 | `make check-coupling` | extracts `cap_array` and `cap_pair` and prints every summing-node coupling and the C1/C2 ratio per side |
 | `make cap-mismatch`   | Monte Carlo of the C1/C2 ratio of the extracted `cap_array` (`SAMPLES=40`) |
-| `make hv-mismatch`    | Monte Carlo of the pair offsets and mirror ratios of the extracted and schematic HV MOS cells against a hand calculation (`SAMPLES=40`) |
+| `make hv-mismatch`    | Monte Carlo of the pair offsets and mirror ratios of the HV MOS cells, extracted one device a finger and schematic, against a hand calculation (`SAMPLES=40`) |
 | `make bench-tiler`    | compile time of square MIM grids of 6, 10, 16 and 24 sites a side  |
 | `make gmid-tables`    | sweeps sg13_hv_nmos and sg13_hv_pmos at every corner into the committed gm/Id tables `alrune/design/tables/*.csv` |
 | `make ota-search`     | loop figures of the full OTA at every grid point of the input gm/Id and the source and cascode sizes at ss_hot, committed as `alrune/design/ota_search.csv` |
@@ -89,11 +118,18 @@ The targets below are used while designing.
 | `make signoff`        | `signoff run signoff/mdac.toml` alone                              |
 
 The OTA testbenches run with `signoff sim signoff/mdac.toml BENCH`, on the
-extracted layout, or with `--schematic` on the schematic. BENCH is
-`loopgain` (OTA gain at three swings, differential and common-mode loops,
-supply current), `ota_op` (smallest saturation margin and supply current, on
-the schematic only because it probes devices by name) or `ota_openloop` (the
-open-loop reference of the gain).
+extracted layout, or with `--schematic` on the schematic. They are listed
+below.
+
+| Bench          | What it prints                                                        |
+|----------------|-----------------------------------------------------------------------|
+| `loopgain`     | OTA gain at three swings, differential and common-mode loops, supply current |
+| `ota_clocked`  | output common mode at the end of PHI2 and 20 ns into it for four residues, differential kick before PHI2, differential shift for a 50 mV input common-mode step, settling preview, seconds per cycle |
+| `ota_op`       | smallest saturation margin and supply current, on the schematic only because it probes devices by name |
+| `ota_openloop` | the open-loop reference of the gain                                   |
+
+`--at reference=1` runs `loopgain` and `ota_clocked` at the reference
+setting (reltol = 1e-5, and a 5 ps maximum step in the transient).
 
 ## 4. Layout
 
@@ -103,12 +139,12 @@ The folders are arranged by what they produce.
 |-------------------|--------------------------------------------------------------------------|
 | `alrune/pdk`      | layer numbers read from the kit, rule table                              |
 | `alrune/devices`  | cap_cmim unit, MOS finger rows, ring bands and shape helpers             |
-| `alrune/compiler` | description reader, MIM tiler, MOS cell builder, block assembler, netlister, build command, layout fingerprints |
+| `alrune/compiler` | description reader, MIM tiler, MOS cell builder, block assembler, netlister, build command, layout fingerprints, merged sign-off netlist |
 | `alrune/checks`   | centroid coincidence, guard rings, floating metal and summing-node coupling |
 | `alrune/views`    | layout picture                                                           |
 | `alrune/design`   | kit corners and coefficients, gm/Id tables, stage scaling, half-circuit and full-OTA sizing, settling, loop, PSRR and budget study, simulation time estimate |
 | `cells`           | placement descriptions and committed netlist views                       |
 | `signoff`         | sign-off configuration, locked limits, open items                        |
-| `benches`         | ngspice decks and their post scripts, the tiler benchmark (the batch runner is `alrune/spice.py`, the loop and operating-point readers `alrune/loop.py` and `alrune/operating.py`) |
+| `benches`         | ngspice decks and their post scripts, the tiler benchmark (the batch runner is `alrune/spice.py`, the loop, clocked and operating-point readers `alrune/loop.py`, `alrune/clocked.py` and `alrune/operating.py`) |
 | `tests`           | pytest, with `cases/`, `fixtures/` and `faults/`                         |
 | `doc`             | design review table, datasheets of `cap_array`, of the HV MOS cells and of the OTA, sizing report |
