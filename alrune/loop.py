@@ -105,6 +105,11 @@ def unity_crossing(frequency, gain, where="loop"):
     if below.size == 0:
         raise BenchError(f"{where}: loop gain stays above unity up to {frequency[-1]:g} Hz")
     i = below[0]
+    # A sweep that comes back above unity is either a second crossing or a broken AC solve
+    again = np.flatnonzero(magnitude[i:] > 1)
+    if again.size:
+        raise BenchError(f"{where}: loop gain crosses unity near {frequency[i]:g} Hz and is above it again at "
+                         f"{frequency[i + again[0]]:g} Hz")
     fraction = -math.log(magnitude[i - 1]) / math.log(magnitude[i] / magnitude[i - 1])
     ugf = math.exp(math.log(frequency[i - 1]) + fraction * math.log(frequency[i] / frequency[i - 1]))
     margin = 180 + phase[i - 1] + fraction * (phase[i] - phase[i - 1])

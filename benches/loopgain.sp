@@ -13,6 +13,12 @@ OTA loop gain in the amplification phase, differential and common-mode probes
 * operating point is printed as supply_ma. reference = 1 solves at
 * reltol = 1e-5, the reference setting.
 
+* The 1 F and 1 GH elements that hold the charge-held nodes make the AC
+* matrix badly scaled. With the default pivot threshold the merged netlist
+* at ff_cold gave a loop gain that crossed unity at 25 MHz and came back
+* above it, so a larger threshold is set.
+.options pivrel = 0.1
+
 .param swing = 0
 .param reference = 0
 .csparam reference = {reference}

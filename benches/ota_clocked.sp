@@ -50,9 +50,8 @@ ibias vdd   ibias 20u
 * Clocks
 * ------------------------------------------------------------------------------
 * A cycle starts in PHI1. PHI1E falls at 24.5 ns, PHI1 at 25 ns, and PHI2 is
-* high from 26 ns until it falls at 49 ns. Each clock reaches the OTA through
-* 50 ohm, as from a buffer, since an ideal source there stalled the time step
-* at the reference setting when one clock edge coupled into another.
+* high from 26 ns until it falls at 49 ns. PHI1 and PHI2 reach the OTA
+* through 50 ohm, as from a clock buffer.
 
 vphi1  phi1s  0 pulse({vdd} 0 25n   {edge} {edge} {period - 25n - edge} {period})
 vphi1e phi1e  0 pulse({vdd} 0 24.5n {edge} {edge} {period - 24.5n - edge} {period})

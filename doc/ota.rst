@@ -279,8 +279,9 @@ The figures below are those of ``signoff sim signoff/mdac.toml loopgain
 --corner C`` on the extracted layout (ext) and with ``--schematic`` (sch),
 both on commit e8b9cfb. The extracted netlists were then Magic's, with wiring
 capacitance and every finger a device of its own. The merged sign-off
-netlists of section 10 give the same figures to the printed digits at tt
-(``signoff sim`` on COMMIT_CLOCKED).
+netlists of section 10 give the same figures to the printed digits at every
+corner (``signoff sim signoff/mdac.toml loopgain --corner C`` with and
+without ``-D merged=`` on commit LOOP_COMMIT).
 
 ============================================= ====== ====== ====== ====== ====== ======
 Figure                                        tt            ss_hot        ff_cold
@@ -300,6 +301,13 @@ Common-mode unity-gain frequency (MHz)        35.5   30.4   31.1   26.6   40.4  
 Common-mode phase margin (deg)                82.7   83.8   83.0   84.0   82.5   83.7
 Supply current from VDDA (mA)                 1.369  1.369  1.362  1.362  1.378  1.378
 ============================================= ====== ====== ====== ====== ====== ======
+
+The testbench sets a pivot threshold of 0.1 for ngspice's sparse solver,
+because the 1 F and 1 GH elements that hold the charge-held nodes scale the
+AC matrix badly. With the default threshold the merged netlist at ff_cold
+gave a differential loop gain that crossed unity at 25 MHz and rose above it
+again, and the post script now fails any sweep that comes back above unity
+after its first crossing.
 
 The extracted OTA holds the specification's 66 dB with 25.4 dB to spare at
 its lowest corner (ss_hot), and its gain is the schematic's within 0.003 dB
@@ -404,9 +412,10 @@ last_change_mv     largest end-of-PHI2 common-mode change in the last cycle of a
 seconds_per_cycle  ngspice's analysis time over the cycle count
 ================== ===================================================================
 
-The figures below are those of ``signoff sim signoff/mdac.toml ota_clocked
---corner C`` on the merged extracted netlist (ext) and with ``--schematic``
-(sch), both on commit COMMIT_CLOCKED. The own rows ota_cm_end (20 mV) and
+The extracted figures (ext) below are those of ``signoff run
+signoff/mdac.toml`` in ``.ci/run`` on commit ce7772f, on the merged
+netlist, and the schematic ones (sch) those of ``signoff sim
+signoff/mdac.toml ota_clocked --corner C --schematic`` on the same commit. The own rows ota_cm_end (20 mV) and
 ota_cm_spread (5 mV) of ``signoff/mdac.toml`` hold these figures at every
 corner after extraction.
 
@@ -415,31 +424,32 @@ Figure                                        tt            ss_hot        ff_col
 --------------------------------------------- ------------- ------------- -------------
 \                                             sch    ext    sch    ext    sch    ext
 ============================================= ====== ====== ====== ====== ====== ======
-Common mode at end of PHI2, +1 V (mV)         26.37  93.51  16.26  79.18  39.73  109.56
-Common mode at end of PHI2, -1 V (mV)         26.37  60.94  16.25  49.12  39.74  74.11
-Common mode at end of PHI2, +0.48 V (mV)      26.42  85.08  16.33  71.50  39.74  100.28
-Common mode at end of PHI2, -0.48 V (mV)      26.42  69.54  16.36  57.17  39.73  83.34
-cm_end_mv (row limit 20)                      26.42  93.51  16.36  79.18  39.74  109.56
-cm_spread_mv (row limit 5)                    0.06   32.57  0.11   30.05  0.02   35.46
-cm_20ns_mv                                    26.33  92.84  16.25  78.36  39.66  109.03
-kick_mv                                       0.68   70.38  0.56   63.07  0.84   74.67
-cm_to_dm_uv                                   0.05   269.9  0.04   252.1  0.19   289.8
-settle_ns                                     7.20   10.70  9.29   12.33  7.32   9.15
-last_change_mv                                0.003  0.037  0.010  0.036  0.009  0.039
-seconds_per_cycle                             0.98   1.03   0.98   1.03   1.11   1.10
+Common mode at end of PHI2, +1 V (mV)         26.05  93.64  15.93  79.27  39.47  109.80
+Common mode at end of PHI2, -1 V (mV)         26.07  61.08  15.91  49.23  39.48  74.27
+Common mode at end of PHI2, +0.48 V (mV)      26.11  85.22  16.05  71.58  39.53  100.51
+Common mode at end of PHI2, -0.48 V (mV)      26.08  69.66  16.04  57.27  39.50  83.53
+cm_end_mv (row limit 20)                      26.11  93.64  16.05  79.27  39.53  109.80
+cm_spread_mv (row limit 5)                    0.07   32.55  0.14   30.04  0.06   35.54
+cm_20ns_mv                                    26.02  92.96  15.95  78.45  39.45  109.27
+kick_mv                                       0.68   70.32  0.56   62.96  0.83   74.64
+cm_to_dm_uv                                   0.05   269.9  0.06   252.2  0.15   289.8
+settle_ns                                     7.20   10.70  9.28   12.33  7.32   9.15
+last_change_mv                                0.004  0.037  0.000  0.035  0.005  0.039
+seconds_per_cycle                             0.73   1.30   0.74   1.21   0.75   1.00
 ============================================= ====== ====== ====== ====== ====== ======
 
-Both rows fail after extraction, and the OTA repair that follows this
-testbench is to meet them, so they stand open in ``signoff/pending``. The
-schematic also sits above VCM, from the charge that the CMFB switches inject
-on the sense and refresh capacitors, and by more than 20 mV at tt and
-ff_cold. After extraction the common mode rises 3 to 4 times further and moves
-with the residue by 30 to 35 mV, where the schematic moves by 0.1 mV or less.
-The differential output moves by 63 to 75 mV in the gap before PHI2 (0.6 to
-0.8 mV on the schematic), and a 50 mV step of the input common mode shifts it
-by 250 to 290 uV (under 0.2 uV). Both follow the unequal clock couplings of
-the layout, PHI1 to VOUTP against PHI1 to VOUTN and PHI2 to RN1 against PHI2
-to RP1.
+Both rows fail after extraction, so they stand open in ``signoff/pending``
+until the OTA repair that follows this testbench meets them. The schematic
+also sits 16 to 40 mV above VCM, over 20 mV at tt and ff_cold, while its
+common mode moves by 0.15 mV or less from one residue to another. After
+extraction the common mode sits 2.8 to 5.0 times further above VCM and moves
+with the residue by 30 to 36 mV. The differential output moves by 63 to 75 mV
+in the gap before PHI2 (0.6 to 0.8 mV on the schematic), and a 50 mV step of
+the input common mode shifts it by 250 to 290 uV (0.2 uV or less). The
+merged netlist of ``ota`` (``make merged`` on commit ce7772f) couples PHI1
+3.21 fF to VOUTP and 0.60 fF to VOUTN, and PHI2 1.72 fF to RN1 and 0.20 fF
+to RP1. How much of each figure those couplings cause is the subject of the
+repair.
 
 The end-of-PHI2 common mode converged (moved by less than 0.1 mV in one
 cycle) after 24 or 25 cycles of the first residue from the DC start, and after
@@ -451,24 +461,30 @@ common mode up by 11 to 14 mV on both netlists, and that segment converges in
 The testbench runs at reltol = 1e-5 with TSTEP = 0.1 ns and no forced step.
 At reltol = 1e-4 the end-of-PHI2 common mode of the schematic at ff_cold
 alternated by 0.08 mV from one cycle to the next, which is too close to the
-0.1 mV convergence test. reltol = 1e-5 cost about 10 % more time on the
+0.1 mV convergence test, and reltol = 1e-5 cost about 10 % more time on the
 merged netlist. tests/test_clocked_reference.py holds the first residue for
 30 cycles at tt on the merged netlist, as the testbench runs and at the
 reference setting (5 ps maximum step), and compares them cycle by cycle. The
-end-of-PHI2 common mode agreed within REF_CM mV in every cycle against the
-0.5 mV allowed, and settling within REF_SETTLE ns (run of COMMIT_REF).
+end-of-PHI2 common mode agreed within 0.006 mV in every cycle against the
+0.5 mV allowed, and settling within 0.002 ns (``.ci/run`` on commit ce7772f). A
+reference run of the whole schedule at tt stopped at 3.85 us, in cycle 78,
+with ngspice's "timestep too small", in two tries on two versions of the
+deck. Up to there it agreed with the testbench within 0.011 mV over the
+first two residues (``signoff sim signoff/mdac.toml ota_clocked --corner tt
+--at reference=1`` on the deck of commit ce7772f, run once and not committed).
 
-The settling preview of the same run is held against a single-pole estimate
-from the loop's unity-gain frequency, within a factor of 1.5. At tt the
-merged loop crosses unity at 101.07 MHz, a closed-loop time constant of
-1.575 ns. The record slews at 0.187 V/ns between 20 and 60 % of its 1.07 V
-step, against 0.22 V/ns by hand (half the 520 uA tail into about 2.4 pF a
-side, the next stage, the sense capacitor, the feedback network in series
-and the cascode drains). The estimate is 4.14 ns of slewing and 10.05 ns of
-linear settling into the band, 14.18 ns in all, so slewing takes 29 % of it.
-The testbench reads 10.70 ns, 0.75 of the estimate. The loop has 65.6
-degrees of phase margin, so the output overshoots by 0.6 % at 8 ns and enters
-the band before a single pole would. The settling row belongs to the MDAC and
+The settling preview of the reference run is held against a single-pole
+estimate from the loop's unity-gain frequency, within a factor of 1.5. At tt
+the merged loop crosses unity at 101.07 MHz, a closed-loop time constant of
+1.575 ns. The record slews at 0.187 V/ns between 20 and 60 % of its
+1.07 V step, against 0.22 V/ns estimated from the tail (half the 520 uA
+into about 2.4 pF a side, the next stage, the sense capacitor, the feedback
+network in series and the cascode drains). The estimate is 4.14 ns of
+slewing and 10.05 ns of linear settling into the band, 14.18 ns in all,
+so slewing takes 29 % of it. The testbench reads 10.71 ns,
+0.75 of the estimate (``.ci/run`` on commit ce7772f). The loop has 65.6 degrees of
+phase margin, so the output overshoots by about 0.6 % at 8 ns and enters the
+band before a single pole would. The settling row belongs to the MDAC and
 its own testbench, with the comparator delay and the precharged next stage.
 
 10. Merged Sign-off Netlist
@@ -486,31 +502,31 @@ kit's model scales the threshold mismatch of an m instance by m x W x L, as it
 does for the schematic's multi-finger device.
 
 tests/test_merged_equality.py runs both netlists of the same layout at tt at
-the reference setting. The loopgain figures agreed within LG_DB dB, and the
-two-cycle clocked record within EQ_CM mV of common mode and EQ_SETTLE ns of
-settling (run of COMMIT_EQ). The per-finger netlist took PF_SPC s a cycle at
-the reference setting and the merged one MG_SPC s. The clocked record of that
+the reference setting. The loopgain figures agreed within 0.0001 dB, and the
+two-cycle clocked record within 0.002 mV of common mode and 0.0001 ns of
+settling (``.ci/run`` on commit ce7772f). The per-finger netlist took 152 s a cycle at
+the reference setting and the merged one 11.8 s. The clocked record of that
 test is short because of the per-finger netlist, so it asks no convergence.
 
 The testbench cycles that a CI run simulates are counted below against the
 budget of Alrune Architecture, section 11, which allows about 160 cycles for
-the clocked OTA.
+the clocked OTA. The CPU seconds are ngspice's analysis times in the
+``.ci/run`` of commit ce7772f on 2 cores.
 
-========================================== ====== ===============================
-Run                                        Cycles Setting
-========================================== ====== ===============================
-``signoff run``, ota_clocked at 3 corners  420    bench, merged
-tests/test_clocked_reference.py            60     30 bench and 30 reference, merged
-tests/test_merged_equality.py              4      reference, 2 merged and 2 per finger
-Total                                      484
-========================================== ====== ===============================
+========================================== ====== ========================================= =======
+Run                                        Cycles Setting                                   CPU (s)
+========================================== ====== ========================================= =======
+``signoff run``, ota_clocked at 3 corners  420    bench, merged                             492
+tests/test_clocked_reference.py            60     30 bench and 30 reference, merged         295
+tests/test_merged_equality.py              4      reference, 2 merged and 2 per finger      328
+Total                                      484                                              1115
+========================================== ====== ========================================= =======
 
 The count is three times the budget, because each residue is held for its
-whole count instead of until it has converged. On the merged netlist a cycle
-took about 1.0 CPU s, so the sign-off runs come to about 7 CPU minutes and
-the wall time of CI stays within its limit (README, section 2). The two
-per-finger cycles at the reference setting cost more than all merged cycles
-together.
+whole count and not only until it has converged. The two per-finger cycles at
+the reference setting took 304 s, 62 % of the 420 merged cycles of the
+sign-off run, and the wall time of CI stays within its limit (README,
+section 2).
 
 11. Open Items
 ==============

@@ -163,6 +163,19 @@ def test_loop_that_never_crosses_unity_fails():
         loop.unity_crossing(frequency, true_gain(frequency, DM))
 
 
+@pytest.mark.parametrize("peak, passes", [(0.99, True), (1.01, False)])
+def test_loop_that_comes_back_above_unity_fails(peak, passes):
+    """A single pole at 1 kHz crossing near 1 MHz, with one point ten times later lifted to peak."""
+    gain = 1e3 / (1 + 1j * FREQUENCY / 1e3)
+    later = np.flatnonzero(FREQUENCY >= 1e7)[0]
+    gain[later] *= peak / abs(gain[later])
+    if passes:
+        assert loop.unity_crossing(FREQUENCY, gain)[0] == pytest.approx(1e6, rel=1e-3)
+    else:
+        with pytest.raises(BenchError, match="above it again"):
+            loop.unity_crossing(FREQUENCY, gain)
+
+
 def test_loop_below_unity_from_the_start_fails():
     with pytest.raises(BenchError, match="below unity"):
         loop.unity_crossing(FREQUENCY, 0.5 / (1 + 1j * FREQUENCY / 1e3))
