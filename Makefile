@@ -44,7 +44,7 @@ build/gds/%.gds build/netlist/%.spice: cells/%.toml $(wildcard cells/*.toml) $(S
 # sign-off netlists: Magic's extraction with parallel fingers merged into m
 merged: $(MERGED:%=build/merged/%.spice)
 
-build/merged/%.spice: build/gds/%.gds build/netlist/%.spice
+build/merged/%.spice: build/gds/%.gds build/netlist/%.spice alrune/compiler/merged.py
 	signoff extract $(CONFIG) $* -D merged=
 	$(PY) -m alrune.compiler.merged build/extracted/$*.spice $@
 

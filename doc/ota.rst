@@ -281,7 +281,7 @@ both on commit e8b9cfb. The extracted netlists were then Magic's, with wiring
 capacitance and every finger a device of its own. The merged sign-off
 netlists of section 10 give the same figures to the printed digits at every
 corner (``signoff sim signoff/mdac.toml loopgain --corner C`` with and
-without ``-D merged=`` on commit LOOP_COMMIT).
+without ``-D merged=`` on commit 6285de0).
 
 ============================================= ====== ====== ====== ====== ====== ======
 Figure                                        tt            ss_hot        ff_cold
