@@ -18,7 +18,7 @@ SHORT     = ("--at", "first=30", "--at", "segments=1")
 PARTIAL   = "1 segments run, the figures need all 5"
 
 CM_MV     = 0.5
-SETTLE_NS = 0.1
+SETTLE_NS = 0.05
 FACTOR    = 1.5
 
 
