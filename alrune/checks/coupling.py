@@ -21,7 +21,6 @@ MODEL_LIB  = ("libs.tech", "ngspice", "models", "cornerCAP.lib")
 USAGE      = ("usage: python3 -m alrune.checks.coupling DESCRIPTION.toml EXTRACTED.spice "
               "REFERENCE.toml REFERENCE.spice")
 
-
 # The limit is lowered by a round-off allowance, so an excess of 0.1 fF on
 # paper fails even when the subtraction lands a few ULP below it.
 ROUNDING = 1e-9
