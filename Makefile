@@ -18,7 +18,7 @@ ifndef PDK_ROOT
 $(error PDK_ROOT must name the folder that holds the process kits)
 endif
 
-.PHONY: all merged views check-centroid check-rings check-coupling check-floating cap-mismatch hv-mismatch bench-tiler gmid-tables ota-search sizing test signoff clean
+.PHONY: all merged views check-centroid check-rings check-coupling check-symmetry check-floating cap-mismatch hv-mismatch bench-tiler gmid-tables ota-search sizing test signoff clean
 .DELETE_ON_ERROR:
 
 all: $(LAYOUTS) $(NETLISTS)
@@ -82,6 +82,10 @@ check-coupling: build/gds/cap_array.gds build/gds/cap_pair.gds
 	signoff extract $(CONFIG) cap_array cap_pair
 	$(PY) -m alrune.checks.coupling cells/cap_array.toml build/extracted/cap_array.spice \
 	    cells/cap_pair.toml build/extracted/cap_pair.spice
+
+# fully differential blocks, on their merged sign-off netlists
+check-symmetry: build/merged/ota.spice
+	$(PY) -m alrune.checks.symmetry cells/ota.toml build/merged/ota.spice
 
 # ------------------------------------------------------------------------------
 # Characterisation

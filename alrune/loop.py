@@ -13,7 +13,10 @@ from alrune.spice import BenchError, parse, read_columns
 SCALE  = "frequency"
 LOOPS  = ("dm", "cm")
 SWINGS = (-0.5, 0.0, 0.5)
-RUNS   = (1, 2, 3)
+HOLDS  = (False, True)
+RUNS   = (1, 2, 3, 4, 5, 6)
+VCM    = 1.65
+OCM    = 0.02
 
 
 @dataclass
@@ -31,6 +34,7 @@ class Swing:
     beta:         float
     dm:           Loop
     cm:           Loop
+    held:         bool = False
 
 
 # ------------------------------------------------------------------------------
@@ -126,25 +130,34 @@ def analyse_loop(columns, loop, where):
     return Loop(20 * math.log10(abs(gain[0])), ugf, margin)
 
 
-def analyse(columns, swing, where):
+def analyse(columns, swing, where, held=False):
     dm, cm = (analyse_loop(columns, loop, where) for loop in LOOPS)
     beta = feedback_factor(columns, where)
     if beta == 0:
         raise BenchError(f"{where}: no feedback to the summing nodes")
-    return Swing(swing, dm.gain_db - 20 * math.log10(beta), dm.gain_db, beta, dm, cm)
+    return Swing(swing, dm.gain_db - 20 * math.log10(beta), dm.gain_db, beta, dm, cm, held)
 
 
-def check_operating_point(figures, index, tolerance=1e-3):
-    """Both outputs must sit at twice the swing, as the held summing nodes intend."""
-    target = 2 * figures[f"swing_{index}"]
-    for name in (f"vod_{index}", f"cm_vod_{index}"):
+def near(figures, names, target, tolerance):
+    for name in names:
         error = figures[name] - target
         if not abs(error) < tolerance:
             raise BenchError(f"{name} is {figures[name]:g} V, {1e3 * error:.2f} mV from {target:g} V")
 
 
+def check_operating_point(figures, index, tolerance=1e-3):
+    """Both outputs at twice the swing, and in a held case both output common modes at VCM + OCM."""
+    near(figures, (f"vod_{index}", f"cm_vod_{index}"), 2 * figures[f"swing_{index}"], tolerance)
+
+    held = figures[f"held_{index}"]
+    if held not in (0, 1):
+        raise BenchError(f"held_{index} is {held:g}, not 0 or 1")
+    if held:
+        near(figures, (f"voc_{index}", f"cm_voc_{index}"), VCM + OCM, tolerance)
+
+
 # ------------------------------------------------------------------------------
-# Figures over the swings
+# Figures over the cases
 # ------------------------------------------------------------------------------
 
 def swing_label(swing):
@@ -152,21 +165,27 @@ def swing_label(swing):
     return f"{sign}{round(abs(swing) * 100):03d}"
 
 
+def case_label(swing, held=False):
+    """m050 for a refresh-held case, cm20_m050 for the same swing at VCM + OCM."""
+    label = swing_label(swing)
+    return f"cm{round(OCM * 1000)}_{label}" if held else label
+
+
 def lowest(swings, key):
-    """The swing with the smallest value of key, the first of equals."""
+    """The case with the smallest value of key, the first of equals."""
     if not swings:
         raise BenchError("no swings to pick from")
     return min(swings, key=key)
 
 
 def figures(swings):
-    labels = sorted(swing_label(point.swing) for point in swings)
-    if labels != sorted(swing_label(swing) for swing in SWINGS):
-        raise BenchError(f"swings {', '.join(f'{point.swing:g}' for point in swings)} are not "
-                         f"{', '.join(f'{swing:g}' for swing in SWINGS)} V")
+    labels = [case_label(point.swing, point.held) for point in swings]
+    expected = [case_label(swing, held) for held in HOLDS for swing in SWINGS]
+    if sorted(labels) != sorted(expected):
+        raise BenchError(f"cases {', '.join(labels)} are not {', '.join(expected)}")
 
     weakest = lowest(swings, lambda point: point.ota_gain_db)
-    values = {f"ota_gain_{swing_label(point.swing)}_db": point.ota_gain_db for point in swings}
+    values = {f"ota_gain_{case_label(point.swing, point.held)}_db": point.ota_gain_db for point in swings}
     values.update({
         "ota_gain_db":         weakest.ota_gain_db,
         "loop_gain_db":        weakest.loop_gain_db,
@@ -181,19 +200,20 @@ def figures(swings):
 
 
 def describe(point):
-    return (f"swing {point.swing:g} V: gain {point.ota_gain_db:.2f} dB, beta {point.beta:.4f}, "
+    held = f" at VCM + {round(OCM * 1000)} mV" if point.held else ""
+    return (f"swing {point.swing:g} V{held}: gain {point.ota_gain_db:.2f} dB, beta {point.beta:.4f}, "
             f"dm ugf {point.dm.ugf_hz / 1e6:.1f} MHz, pm {point.dm.margin_deg:.1f} deg, "
             f"cm ugf {point.cm.ugf_hz / 1e6:.1f} MHz, pm {point.cm.margin_deg:.1f} deg")
 
 
 def measure(folder):
-    """Every swing of one loopgain run folder and the figures over them."""
+    """Every case of one loopgain run folder and the figures over them."""
     folder = Path(folder)
-    names = [f"{name}_{index}" for index in RUNS for name in ("swing", "vod", "cm_vod")]
+    names = [f"{name}_{index}" for index in RUNS for name in ("swing", "held", "vod", "voc", "cm_vod", "cm_voc")]
     log = read_figures(folder / "run.log", names)
     swings = []
     for index in RUNS:
         check_operating_point(log, index)
         path = folder / f"loop_{index}.txt"
-        swings.append(analyse(read_sweep(path), log[f"swing_{index}"], str(path)))
+        swings.append(analyse(read_sweep(path), log[f"swing_{index}"], str(path), bool(log[f"held_{index}"])))
     return swings, figures(swings)

@@ -13,15 +13,24 @@ OTA loop gain in the amplification phase, differential and common-mode probes
 * operating point is printed as supply_ma. reference = 1 solves at
 * reltol = 1e-5, the reference setting.
 
+* Every swing is run twice: with CMC at its refresh steady state, and with
+* the output common mode held at VCM + ocm, the largest end-of-PHI2
+* common-mode error that the ota_cm_end row allows. Only the operating point
+* moves between the two, because the holders are open in AC.
+
 * The 1 F and 1 GH elements that hold the charge-held nodes make the AC
 * matrix badly scaled. With the default pivot threshold the merged netlist
 * at ff_cold gave a loop gain that crossed unity at 25 MHz and came back
 * above it, so a larger threshold is set.
 .options pivrel = 0.1
 
-.param swing = 0
+.param swing     = 0
+.param ocm       = 0.02
+.param dshift    = 0
+.param cshift    = 0
 .param reference = 0
 .csparam reference = {reference}
+.csparam ocm       = {ocm}
 
 * ------------------------------------------------------------------------------
 * Supplies and held phases
@@ -56,7 +65,8 @@ xlp  vcm xp  cap_cmim w=29.44u l=29.44u
 xln  vcm xn  cap_cmim w=29.44u l=29.44u
 
 * charge-held nodes at their steady state: summing nodes hold the output
-* difference at 2 swing, and CMC obeys the refresh, CMC - VBT = VOCM - VCM
+* difference at 2 swing, and CMC obeys the refresh, CMC - VBT = VOCM - VCM,
+* less dshift (cshift in the copy) in the held cases
 bds  ds  0 v = {2 * swing} - (v(xp) - v(xn))
 rds  ds  dsf 1g
 cds  dsf 0   1
@@ -64,7 +74,7 @@ bdp  dhp 0 v = 1.65 + v(dsf)
 bdn  dhn 0 v = 1.65 - v(dsf)
 ldp  dhp sp 1g
 ldn  dhn sn 1g
-bdc  dc  0 v = v(xdut.vbt) + (v(xp) + v(xn)) / 2 - 1.65
+bdc  dc  0 v = v(xdut.vbt) + (v(xp) + v(xn)) / 2 - 1.65 - {dshift}
 rdc  dc  dcf 1g
 cdc  dcf 0   1
 ldc  dcf xdut.cmc 1g
@@ -95,7 +105,7 @@ bcp  chp 0 v = 1.65 + v(csf)
 bcn  chn 0 v = 1.65 - v(csf)
 lcp  chp csp 1g
 lcn  chn csn 1g
-bcc  cc  0 v = v(vbt) + (v(cxp) + v(cxn)) / 2 - 1.65
+bcc  cc  0 v = v(vbt) + (v(cxp) + v(cxn)) / 2 - 1.65 - {cshift}
 rcc  cc  ccf 1g
 ccc  ccf 0   1
 lcc  ccf cmc 1g
@@ -103,8 +113,17 @@ lcc  ccf cmc 1g
 * ------------------------------------------------------------------------------
 * Runs
 * ------------------------------------------------------------------------------
-* Each swing is one operating point and two sweeps: voltage injection, then
-* current injection. TSTEP does not apply; every analysis here is .op or .ac.
+* Each case is one operating point and two sweeps: voltage injection, then
+* current injection. Cases 1 to 3 are the refresh-held swings and 4 to 6 the
+* same swings at the held output common mode. TSTEP does not apply, every
+* analysis here is .op or .ac.
+
+* A held case first solves the refresh point of its swing and then shifts
+* both CMC holders by ocm less the output common-mode error found there.
+* A holder with a gain of 3 or more in place of the shift found no operating
+* point at ff_cold, or one with both outputs near VDDA. Held cases solve at
+* the reference reltol, because at the default the +0.5 V point at ss_hot
+* also fell onto that solution.
 
 .control
 set wr_singlescale
@@ -112,75 +131,92 @@ set wr_vecnames
 option numdgt = 9
 
 let index = 0
-foreach level -0.5 0 0.5
-  let index = index + 1
-  alterparam swing = $level
-  reset
-  if reference = 1
-    option reltol = 1e-5
+foreach hold 0 1
+  foreach level -0.5 0 0.5
+    let index = index + 1
+    alterparam swing = $level
+    alterparam dshift = 0
+    alterparam cshift = 0
+    reset
+    if reference + $hold > 0
+      option reltol = 1e-5
+    end
+    op
+
+    if $hold = 1
+      let dshift = ocm - ((v(xp) + v(xn)) / 2 - 1.65)
+      let cshift = ocm - ((v(cxp) + v(cxn)) / 2 - 1.65)
+      alterparam dshift = $&dshift
+      alterparam cshift = $&cshift
+      reset
+      option reltol = 1e-5
+      op
+    end
+
+    let vod = v(xp) - v(xn)
+    let voc = (v(xp) + v(xn)) / 2
+    let cvod = v(cxp) - v(cxn)
+    let cvoc = (v(cxp) + v(cxn)) / 2
+    echo swing_$&index = $level
+    echo held_$&index = $hold
+    echo vod_$&index = $&vod
+    echo voc_$&index = $&voc
+    echo cm_vod_$&index = $&cvod
+    echo cm_voc_$&index = $&cvoc
+    let supply = -i(vdda) * 1000
+    echo supply_ma_$&index = $&supply
+
+    alter vdp ac = 1
+    alter vdn ac = -1
+    alter vcp ac = 1
+    alter vcn ac = 1
+    ac dec 20 100 10g
+    let dm_vx = v(xp) - v(xn)
+    let dm_vy = v(yp) - v(yn)
+    let dm_vs = v(sp) - v(sn)
+    let cm_vx = v(cxp) + v(cxn)
+    let cm_vy = v(cyp) + v(cyn)
+    set voltage = $curplot
+
+    alter vdp ac = 0
+    alter vdn ac = 0
+    alter vcp ac = 0
+    alter vcn ac = 0
+    alter idp ac = 1
+    alter idn ac = -1
+    alter icp ac = 1
+    alter icn ac = 1
+    ac dec 20 100 10g
+    let dm_iy = i(vdp) - i(vdn)
+    let cm_iy = i(vcp) + i(vcn)
+    let dm_ix = 2 - dm_iy
+    let cm_ix = 2 - cm_iy
+
+    let dm_vx_re = real({$voltage}.dm_vx)
+    let dm_vx_im = imag({$voltage}.dm_vx)
+    let dm_vy_re = real({$voltage}.dm_vy)
+    let dm_vy_im = imag({$voltage}.dm_vy)
+    let dm_vs_re = real({$voltage}.dm_vs)
+    let dm_vs_im = imag({$voltage}.dm_vs)
+    let cm_vx_re = real({$voltage}.cm_vx)
+    let cm_vx_im = imag({$voltage}.cm_vx)
+    let cm_vy_re = real({$voltage}.cm_vy)
+    let cm_vy_im = imag({$voltage}.cm_vy)
+    let dm_iy_re = real(dm_iy)
+    let dm_iy_im = imag(dm_iy)
+    let cm_iy_re = real(cm_iy)
+    let cm_iy_im = imag(cm_iy)
+    let dm_ix_re = real(dm_ix)
+    let dm_ix_im = imag(dm_ix)
+    let cm_ix_re = real(cm_ix)
+    let cm_ix_im = imag(cm_ix)
+    wrdata loop_{$&index}.txt dm_vx_re dm_vx_im dm_vy_re dm_vy_im dm_vs_re dm_vs_im dm_iy_re dm_iy_im dm_ix_re dm_ix_im cm_vx_re cm_vx_im cm_vy_re cm_vy_im cm_iy_re cm_iy_im cm_ix_re cm_ix_im
+
+    alter idp ac = 0
+    alter idn ac = 0
+    alter icp ac = 0
+    alter icn ac = 0
   end
-
-  op
-  let vod = v(xp) - v(xn)
-  let voc = (v(xp) + v(xn)) / 2
-  let cvod = v(cxp) - v(cxn)
-  echo swing_$&index = $level
-  echo vod_$&index = $&vod
-  echo voc_$&index = $&voc
-  echo cm_vod_$&index = $&cvod
-  let supply = -i(vdda) * 1000
-  echo supply_ma_$&index = $&supply
-
-  alter vdp ac = 1
-  alter vdn ac = -1
-  alter vcp ac = 1
-  alter vcn ac = 1
-  ac dec 20 100 10g
-  let dm_vx = v(xp) - v(xn)
-  let dm_vy = v(yp) - v(yn)
-  let dm_vs = v(sp) - v(sn)
-  let cm_vx = v(cxp) + v(cxn)
-  let cm_vy = v(cyp) + v(cyn)
-  set voltage = $curplot
-
-  alter vdp ac = 0
-  alter vdn ac = 0
-  alter vcp ac = 0
-  alter vcn ac = 0
-  alter idp ac = 1
-  alter idn ac = -1
-  alter icp ac = 1
-  alter icn ac = 1
-  ac dec 20 100 10g
-  let dm_iy = i(vdp) - i(vdn)
-  let cm_iy = i(vcp) + i(vcn)
-  let dm_ix = 2 - dm_iy
-  let cm_ix = 2 - cm_iy
-
-  let dm_vx_re = real({$voltage}.dm_vx)
-  let dm_vx_im = imag({$voltage}.dm_vx)
-  let dm_vy_re = real({$voltage}.dm_vy)
-  let dm_vy_im = imag({$voltage}.dm_vy)
-  let dm_vs_re = real({$voltage}.dm_vs)
-  let dm_vs_im = imag({$voltage}.dm_vs)
-  let cm_vx_re = real({$voltage}.cm_vx)
-  let cm_vx_im = imag({$voltage}.cm_vx)
-  let cm_vy_re = real({$voltage}.cm_vy)
-  let cm_vy_im = imag({$voltage}.cm_vy)
-  let dm_iy_re = real(dm_iy)
-  let dm_iy_im = imag(dm_iy)
-  let cm_iy_re = real(cm_iy)
-  let cm_iy_im = imag(cm_iy)
-  let dm_ix_re = real(dm_ix)
-  let dm_ix_im = imag(dm_ix)
-  let cm_ix_re = real(cm_ix)
-  let cm_ix_im = imag(cm_ix)
-  wrdata loop_{$&index}.txt dm_vx_re dm_vx_im dm_vy_re dm_vy_im dm_vs_re dm_vs_im dm_iy_re dm_iy_im dm_ix_re dm_ix_im cm_vx_re cm_vx_im cm_vy_re cm_vy_im cm_iy_re cm_iy_im cm_ix_re cm_ix_im
-
-  alter idp ac = 0
-  alter idn ac = 0
-  alter icp ac = 0
-  alter icn ac = 0
 end
 .endc
 .end

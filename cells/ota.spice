@@ -114,16 +114,6 @@ XI1N PHI1B PHI1 VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1
 XI2N PHI2B PHI2 VSSA VSSA sg13_hv_nmos w=1u l=0.45u ng=1
 .ends ota_cmfb_n
 
-* subcircuit of cells/ota_cmfb_p.toml
-.subckt ota_cmfb_p RP2 RN2 VOUTP VOUTN VCM PHI1 PHI2 PHI1B PHI2B VDDA VSUB
-XS3P RP2 PHI1B VOUTP VDDA sg13_hv_pmos w=2u l=0.45u ng=1
-XS3N RN2 PHI1B VOUTN VDDA sg13_hv_pmos w=2u l=0.45u ng=1
-XS6P RP2 PHI2B VCM VDDA sg13_hv_pmos w=2u l=0.45u ng=1
-XS6N RN2 PHI2B VCM VDDA sg13_hv_pmos w=2u l=0.45u ng=1
-XI1P PHI1B PHI1 VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
-XI2P PHI2B PHI2 VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
-.ends ota_cmfb_p
-
 * subcircuit of cells/ota_cmfb_sn.toml
 .subckt ota_cmfb_sn VOUTP VOUTN PHI1 VSSA VDDA VSUB
 XS7 VOUTP PHI1 VOUTN VSSA sg13_hv_nmos w=10u l=0.45u ng=2
@@ -134,16 +124,26 @@ XS7 VOUTP PHI1 VOUTN VSSA sg13_hv_nmos w=10u l=0.45u ng=2
 XS8 VOUTP PHI1B VOUTN VDDA sg13_hv_pmos w=20u l=0.45u ng=2
 .ends ota_cmfb_sp
 
+* subcircuit of cells/ota_cmfb_p.toml
+.subckt ota_cmfb_p RP2 RN2 VOUTP VOUTN VCM PHI1 PHI2 PHI1B PHI2B VDDA VSUB
+XS3P RP2 PHI1B VOUTP VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+XS3N RN2 PHI1B VOUTN VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+XS6P RP2 PHI2B VCM VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+XS6N RN2 PHI2B VCM VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+XI1P PHI1B PHI1 VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+XI2P PHI2B PHI2 VDDA VDDA sg13_hv_pmos w=2u l=0.45u ng=1
+.ends ota_cmfb_p
+
 * subcircuit of cells/ota_cmfb.toml
 .subckt ota_cmfb VOUTP VOUTN CMC VBT VCM PHI1 PHI2 VDDA VSSA VSUB
 XN RP1 RN1 RP2 RN2 CMC VOUTP VOUTN VBT VCM PHI1 PHI2 PHI1B PHI2B VSSA VDDA VSUB ota_cmfb_n
-XP RP2 RN2 VOUTP VOUTN VCM PHI1 PHI2 PHI1B PHI2B VDDA VSUB ota_cmfb_p
 XSN VOUTP VOUTN PHI1 VSSA VDDA VSUB ota_cmfb_sn
 XSP VOUTP VOUTN PHI1B VDDA VSUB ota_cmfb_sp
+XP RP2 RN2 VOUTP VOUTN VCM PHI1 PHI2 PHI1B PHI2B VDDA VSUB ota_cmfb_p
+XCRP RP1 RP2 cap_cmim w=8.16u l=8.16u
 XCSP CMC VOUTP cap_cmim w=8.16u l=8.16u
 XCSN CMC VOUTN cap_cmim w=8.16u l=8.16u
-XCRP RP1 RP2 cap_cmim w=4.08u l=4.08u
-XCRN RN1 RN2 cap_cmim w=4.08u l=4.08u
+XCRN RN1 RN2 cap_cmim w=8.16u l=8.16u
 .ends ota_cmfb
 
 .subckt ota VINP VINN VOUTP VOUTN VCM IBIAS PHI1 PHI2 VDDA VSSA VSUB

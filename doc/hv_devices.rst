@@ -34,7 +34,20 @@ two rows meet strip band to strip band, and a two-row common-centroid pattern
 then maps onto itself under a half turn with the two sides exchanged. Each net
 has a Metal3 bus right of the rows, in the order given by ``buses`` where the
 description names one, and every bus runs down across the south side of each
-ring to its pin at the foot of the cell.
+ring to its pin at the foot of the cell. Where two different devices face
+each other across an island break, the planner turns them so that drain faces
+drain or source faces source, because a drain facing its partner's source
+couples the two halves of a pair along the whole finger.
+
+The OTA cells of a differential pair also name their track order. ``strips``
+and ``gates`` list the tracks of each band, and a net named again is drawn as
+a shield track of that net over the same span. ``buses`` may name a net again
+for a shield bus, which its tracks join. Each pair of a cell lies on two
+neighbouring tracks and buses with a supply on each side, for example VSSA
+VOUTP VOUTN VSSA XP XN VSSA in ``ota_ncas``. With ``columns = "full"`` every
+strip column runs up through the whole strip band and every gate stub down
+through the whole gate band, so both halves of a pair cross the same tracks
+whatever their own track is.
 
 The NMOS cells sit in an isolated p-well over nBuLay. From the inside out,
 the isolated p-well is tapped by a p+ ring to VSSA, closed by an NWell ring

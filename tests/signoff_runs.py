@@ -43,12 +43,25 @@ def simulate(run):
     done = subprocess.run(["signoff", "sim", CONFIG, run.bench, "--out", str(out), *run.args], cwd=ROOT,
                           capture_output=True, text=True, timeout=HANG)
     text = done.stdout + done.stderr
-    found = re.search(rf"^{run.bench} [^:]*: (.*)$", done.stdout, re.MULTILINE)
-    values = {name: float(value) for name, value in re.findall(r"(\w+)=([-+0-9.eE]+)(?:,|$)", found[1])} if found else {}
     folders = sorted((out / "spec" / run.bench).glob("*")) if (out / "spec" / run.bench).is_dir() else []
     if len(folders) != 1:
         pytest.fail(f"signoff sim of {run.name} left {len(folders)} run folders:\n{text}")
-    return Done(run, text, values, folders[0])
+    return Done(run, text, read_values(folders[0]), folders[0])
+
+
+def read_values(folder):
+    """The deck's echoed values and the post script's figures, the latter winning.
+
+    signoff sim prints only the first values of a bench on its summary line,
+    so they are read from the run folder's logs instead.
+    """
+    values = {}
+    for log in ("run.log", "post.log"):
+        path = folder / log
+        if path.is_file():
+            for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", path.read_text(), re.MULTILINE):
+                values[name] = float(value)
+    return values
 
 
 def simulate_all(runs):

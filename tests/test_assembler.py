@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -15,6 +16,7 @@ import pytest
 from alrune.compiler.assembler import AssemblyError, assemble, build_cell
 from alrune.compiler.description import BlockRing, load
 from alrune.compiler.netlister import netlist
+from alrune.devices.geometry import nm
 from alrune.pdk import layer
 
 ROOT   = Path(__file__).resolve().parents[1]
@@ -401,3 +403,167 @@ def test_ota_labels_every_port_once():
     assert sorted(text for text, *_ in found) == sorted(block.ports)
     assert {(number, purpose) for _, number, purpose, _, _ in found} == {layer("Metal5", "pin")}
     assert {pins[port][0] for port in block.ports} == {"Metal5"}
+
+
+# ------------------------------------------------------------------------------
+# Shorts
+# ------------------------------------------------------------------------------
+# Each case is a committed block, copied beside the cells it places, with one
+# route added. Coordinates are read from the descriptions, so the cases follow
+# a change of channel order in ota_cmfb.
+
+CELLS = ROOT / "cells"
+
+
+def um(value):
+    return round(value * 200) / 200
+
+
+def route_fields(net, metal, width, path):
+    points = ", ".join(f'"{point}"' if isinstance(point, str)
+                       else "[" + ", ".join(f'"{value}"' if isinstance(value, str) else f"{um(value):g}"
+                                            for value in point) + "]"
+                       for point in path)
+    return [("net", f'"{net}"'), ("layer", f'"{metal}"'), ("width", f"{width:g}"), ("path", f"[{points}]")]
+
+
+def added(source, folder, fields, table=False):
+    """Copy of a block with one more route, last in [routes] or as a [[route]] table."""
+    for path in source.parent.glob("*.toml"):
+        shutil.copy(path, folder)
+    text = source.read_text()
+    if table:
+        text += "\n[[route]]\n" + "".join(f"{key} = {value}\n" for key, value in fields)
+    else:
+        start = text.index("\n[routes]\n") + len("\n[routes]\n")
+        following = re.search(r"^\[", text[start:], re.M)
+        cut = start + following.start() if following else len(text)
+        inline = ", ".join(f"{key} = {value}" for key, value in fields)
+        text = text[:cut].rstrip("\n") + f"\n\nprobe = [\n  {{ {inline} }},\n]\n\n" + text[cut:]
+    path = folder / source.name
+    path.write_text(text)
+    return path
+
+
+def refusal(path, built=None):
+    with pytest.raises(AssemblyError) as caught:
+        build_cell(load(path), built)
+    return str(caught.value)
+
+
+def route_of(block, net, metal):
+    return next(route for route in block.routes if route.net == net and route.layer == metal)
+
+
+@pytest.fixture(scope="module")
+def ota_parts():
+    built = {}
+    for name in ("ota_amp", "ota_cmfb"):
+        build_cell(load(CELLS / f"{name}.toml"), built)
+    return built
+
+
+# ota_cmfb, VBT over the CMC trunk
+def vbt_across_cmc(metal):
+    # Along the VBT spine and over the CMC trunk, ending on the spine halfway
+    # across the narrowest gap between CMC and a trunk of another net. The
+    # route is 0.3 um wide, so its ends and the pads of a deeper stack keep
+    # clear of both trunks while still holding a via.
+    block = load(CELLS / "ota_cmfb.toml")
+    spine, trunk = route_of(block, "VBT", "Metal5"), route_of(block, "CMC", "Metal4")
+    x, y, half = nm(spine.path[0][0]), nm(trunk.path[0][1]), nm(trunk.width) // 2
+    gaps = [abs(nm(other.path[0][1]) - y) - nm(other.width) // 2 - half for other in block.routes
+            if other.layer == "Metal4" and other.net not in ("CMC", "VBT") and not isinstance(other.path[0][1], str)]
+    gap = min(value for value in gaps if value > 0)
+    assert gap > 300, f"the CMC trunk is {gap} nm from its neighbour, too close to pass a route"
+    reach = half + gap // 2 // 5 * 5
+    low, high = sorted(nm(point[1]) for point in spine.path)
+    assert low <= y - reach and y + reach <= high, "the VBT spine no longer passes the CMC trunk"
+    path = [[x / 1000, (y + reach) / 1000], [x / 1000, (y - reach) / 1000]]
+    return route_fields("VBT", metal, 0.3, path), (x / 1000, y / 1000)
+
+
+def test_vbt_across_cmc_trunk_refused(tmp_path):
+    fields, (x, y) = vbt_across_cmc("Metal4")
+    message = refusal(added(CELLS / "ota_cmfb.toml", tmp_path, fields))
+    assert "routes.probe: route of net VBT touches a route of net CMC" in message
+    assert message.endswith(f"at {x:g}, {y:g} um on Metal4")
+
+
+def test_vbt_across_cmc_on_metal3_builds(tmp_path):
+    fields, (x, y) = vbt_across_cmc("Metal3")
+    canvas, _ = build_cell(load(added(CELLS / "ota_cmfb.toml", tmp_path, fields)))
+    assert not (square(nm(x), nm(y), 1) & region(canvas.layout, canvas.cell, "Metal3")).is_empty()
+
+
+# ota, VSSA over the output spines
+def vssa_across_outputs(metal):
+    # From midway between VOUTP and the spine left of it, over the output
+    # spines of AMP a few um under their tops, to the VSSA spine and up it to
+    # AMP.VSSA. The route is the first of VSSA, so it may start in the open,
+    # and narrow, to fit the gap it starts in.
+    ota, amp = load(CELLS / "ota.toml"), load(CELLS / "ota_amp.toml")
+    at = ota.instance("AMP").at
+    voutp, vssa = route_of(amp, "VOUTP", "Metal5"), route_of(amp, "VSSA", "Metal5")
+    x = voutp.path[0][0]
+    y = max(point[1] for point in voutp.path) - 5.0
+    left = max(route.path[0][0] for route in amp.routes
+               if route.layer == "Metal5" and route.path[0][0] < x
+               and min(point[1] for point in route.path) < y < max(point[1] for point in route.path))
+    assert x - left > 1.2, "the spine left of VOUTP leaves no gap to start in"
+    path = [[at[0] + (x + left) / 2, at[1] + y], [at[0] + vssa.path[0][0], at[1] + y], "AMP.VSSA"]
+    return route_fields("VSSA", metal, 0.4, path), (at[0] + x, at[1] + y)
+
+
+def test_vssa_across_output_spines_refused(tmp_path, ota_parts):
+    fields, (x, y) = vssa_across_outputs("Metal5")
+    message = refusal(added(CELLS / "ota.toml", tmp_path, fields, table=True), dict(ota_parts))
+    assert "[[route]] 1: route of net VSSA touches pin AMP.VOUTP of net VOUTP" in message
+    assert message.endswith(f"at {um(x):g}, {um(y):g} um on Metal5")
+
+
+def test_vssa_across_outputs_on_metal4_builds(tmp_path, ota_parts):
+    fields, _ = vssa_across_outputs("Metal4")
+    _, pins = build_cell(load(added(CELLS / "ota.toml", tmp_path, fields, table=True)), dict(ota_parts))
+    assert pins["VSSA"][0] == "Metal4"
+
+
+# own net, via landings and instance shapes
+def test_route_over_own_net_builds(tmp_path):
+    # CMC over its own trunk, from the foot of its own spine to midway to the
+    # next spine
+    block = load(CELLS / "ota_cmfb.toml")
+    x, y = route_of(block, "CMC", "Metal5").path[-1]
+    trunk = route_of(block, "CMC", "Metal4")
+    assert trunk.path[0][1] == y
+    right = min(route.path[0][0] for route in block.routes if route.layer == "Metal5" and route.path[0][0] > x)
+    fields = route_fields("CMC", "Metal4", trunk.width, [[x, y], [(x + right) / 2, y]])
+    build_cell(load(added(CELLS / "ota_cmfb.toml", tmp_path, fields)))
+
+
+def test_via_landing_short_refused(tmp_path):
+    # VSUB drops from Metal5 onto its Metal3 tap just under the OUT trunk, so
+    # the Metal4 pad of the stack shares the trunk's lower edge
+    block = load(CASES / "good_block.toml")
+    out, vsub = route_of(block, "OUT", "Metal4"), route_of(block, "VSUB", "Metal4")
+    x = mirror_pins()["VSUB"][0] / 1000
+    edge = out.path[0][1] - out.width / 2
+    fields = route_fields("VSUB", "Metal5", 0.8, [[x, edge - 0.4], [x, vsub.path[0][1]]])
+    message = refusal(added(CASES / "good_block.toml", tmp_path, fields, table=True))
+    assert "via landing of net VSUB touches a route of net OUT" in message
+    assert message.endswith(f"at {x:g}, {um(edge):g} um on Metal4")
+
+
+def test_instance_shape_refused(tmp_path):
+    # up from M1.G on Metal2 to the top of the mirror and back, over the
+    # mirror's Metal2 straps, none of which carries a pin
+    mirror = build_cell(load(MIRROR))[0]
+    top = mirror.cell.bbox().top // 100 / 10
+    fields = route_fields("G", "Metal2", 0.8, ["M1.G", ["M1.G", top], "M1.G"])
+    message = refusal(added(CASES / "good_block.toml", tmp_path, fields, table=True))
+    assert "route of net G touches a shape of instance M1 on no pin at " in message
+
+    # the point named is on a Metal2 shape of M1, which is placed at 0, 0
+    x, y = (round(float(value) * 1000) for value in message.split(" at ")[-1].split(" um")[0].split(", "))
+    assert not (square(x, y, 1) & region(mirror.layout, mirror.cell, "Metal2")).is_empty()
+    assert abs(x - mirror_pins()["G"][0]) <= 400

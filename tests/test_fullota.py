@@ -7,6 +7,7 @@ import dataclasses
 import pytest
 
 from alrune.design import fullota, halfcircuit, kit, stage1
+from alrune.loop import Loop, Swing
 from alrune.spice import BenchError
 
 
@@ -131,3 +132,13 @@ def test_diode_gate_sits_its_lift_beyond_the_cascode(sized):
         density = fullota.IBIAS_UA * fullota.FEED_GAIN / sized[name].w
         gate = fullota.gmid.at_density(table, cascode.l_um, density).vgs_v
         assert gate - table.at(cascode.l_um, cascode.gm_id).vgs_v == pytest.approx(lift, abs=0.01)
+
+
+def test_held_cases_are_kept_apart_from_refresh_cases():
+    loop = Loop(1.0, 1e8, 60.0)
+    cases = ((-0.5, False), (0.0, False), (0.5, False), (-0.5, True), (0.0, True), (0.5, True))
+    points = [Swing(swing, 90.0 + index, 80.0, 0.34, loop, loop, held) for index, (swing, held) in enumerate(cases)]
+    cases = fullota.by_case(points)
+    assert len(cases) == 6
+    assert cases["m050"]["ota_gain_db"] == 90.0
+    assert cases["cm20_m050"]["ota_gain_db"] == 93.0

@@ -3,6 +3,7 @@
 # ==============================================================================
 
 import math
+import re
 import shutil
 import subprocess
 import sys
@@ -15,7 +16,8 @@ from alrune import loop
 from alrune.spice import BenchError
 
 ROOT  = Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases" / "loop"
+THREE = ROOT / "tests" / "cases" / "loop"
+CASES = THREE / "tt"
 
 NAMES = ["frequency"] + [f"{loop_}_{probe}_{part}" for loop_, probes in
                          (("dm", ("vx", "vy", "vs", "iy", "ix")), ("cm", ("vx", "vy", "iy", "ix")))
@@ -83,6 +85,19 @@ def edit(path, old, new, count=1):
     text = path.read_text()
     assert old in text
     path.write_text(text.replace(old, new, count))
+
+
+def set_figure(folder, name, value=None):
+    """Rewrite one echoed figure of run.log, or drop its line when value is None."""
+    path = folder / "run.log"
+    line = "" if value is None else f"{name} = {value}\n"
+    text, count = re.subn(rf"(?m)^{name} = \S+\n", line, path.read_text())
+    assert count == 1
+    path.write_text(text)
+
+
+def figure(folder, name):
+    return float(re.search(rf"(?m)^{name} = (\S+)$", (folder / "run.log").read_text())[1])
 
 
 def run_script(*args, env=None):
@@ -185,15 +200,27 @@ def test_loop_below_unity_from_the_start_fails():
 # Sample run at tt
 # ------------------------------------------------------------------------------
 
+LABELS = ["m050", "000", "p050", "cm20_m050", "cm20_000", "cm20_p050"]
+
+
 def test_sample_run_gives_sensible_figures():
     swings, figures = loop.measure(CASES)
-    assert [point.swing for point in swings] == [-0.5, 0.0, 0.5]
+    assert [point.swing for point in swings] == [-0.5, 0.0, 0.5] * 2
+    assert [point.held for point in swings] == [False] * 3 + [True] * 3
     for point in swings:
         assert 80 < point.ota_gain_db < 95
         assert 0.2 < point.beta < 0.45
         assert 45 < point.dm.margin_deg < 90
         assert point.cm.ugf_hz < point.dm.ugf_hz
-    assert figures["ota_gain_db"] == min(figures[f"ota_gain_{label}_db"] for label in ("m050", "000", "p050"))
+    assert figures["ota_gain_db"] == min(figures[f"ota_gain_{label}_db"] for label in LABELS)
+
+
+def test_sample_run_holds_the_output_common_mode():
+    for index in (4, 5, 6):
+        for name in ("voc", "cm_voc"):
+            assert abs(figure(CASES, f"{name}_{index}") - 1.67) < 1e-4
+    for index in (1, 2, 3):
+        assert figure(CASES, f"voc_{index}") < 1.65
 
 
 def test_script_prints_every_figure(case):
@@ -201,19 +228,22 @@ def test_script_prints_every_figure(case):
     assert done.returncode == 0, done.stdout + done.stderr
     lines = done.stdout.splitlines()
     figures = {name: float(value) for name, value in (line.split(" = ") for line in lines if "=" in line)}
-    assert list(figures) == ["ota_gain_m050_db", "ota_gain_000_db", "ota_gain_p050_db", "ota_gain_db",
-                             "loop_gain_db", "beta_dc", "dm_ugf_mhz", "phase_margin_deg", "cm_gain_db",
-                             "cm_ugf_mhz", "cm_phase_margin_deg"]
-    assert figures["ota_gain_db"] == pytest.approx(84.92, abs=0.01)
-    assert figures["dm_ugf_mhz"] == pytest.approx(110.6, abs=0.1)
-    assert figures["phase_margin_deg"] == pytest.approx(67.04, abs=0.01)
-    assert [line.split(":")[0] for line in lines if "=" not in line] == ["swing -0.5 V", "swing 0 V", "swing 0.5 V"]
+    assert list(figures) == [f"ota_gain_{label}_db" for label in LABELS] + [
+        "ota_gain_db", "loop_gain_db", "beta_dc", "dm_ugf_mhz", "phase_margin_deg", "cm_gain_db",
+        "cm_ugf_mhz", "cm_phase_margin_deg"]
+    assert figures["ota_gain_db"] == pytest.approx(92.21, abs=0.01)
+    assert figures["ota_gain_cm20_m050_db"] == pytest.approx(92.28, abs=0.01)
+    assert figures["dm_ugf_mhz"] == pytest.approx(87.09, abs=0.01)
+    assert figures["phase_margin_deg"] == pytest.approx(68.61, abs=0.01)
+    assert [line.split(":")[0] for line in lines if "=" not in line] == [
+        "swing -0.5 V", "swing 0 V", "swing 0.5 V",
+        "swing -0.5 V at VCM + 20 mV", "swing 0 V at VCM + 20 mV", "swing 0.5 V at VCM + 20 mV"]
 
 
 def test_script_reads_the_signoff_folder(case):
     done = run_script(env={"PATH": "/usr/bin:/bin", "SIGNOFF_DIR": str(case)})
     assert done.returncode == 0, done.stdout + done.stderr
-    assert "ota_gain_db = 84.9187" in done.stdout.splitlines()
+    assert "ota_gain_db = 92.2088" in done.stdout.splitlines()
 
 
 def test_script_without_a_folder_fails():
@@ -226,16 +256,28 @@ def test_script_without_a_folder_fails():
 # Pickers
 # ------------------------------------------------------------------------------
 
-def swing(value, gain, ugf, margin, cm_gain=70.0, cm_ugf=30e6, cm_margin=80.0):
-    return loop.Swing(value, gain, gain - 10, 0.3 + value / 10,
-                      loop.Loop(gain - 10, ugf, margin), loop.Loop(cm_gain, cm_ugf, cm_margin))
+def swing(value, gain, ugf, margin, cm_gain=70.0, cm_ugf=30e6, cm_margin=80.0, held=False):
+    beta = 0.3 + value / 10 + 0.01 * held
+    return loop.Swing(value, gain, gain - 10, beta,
+                      loop.Loop(gain - 10, ugf, margin), loop.Loop(cm_gain, cm_ugf, cm_margin), held)
+
+
+def six(changes):
+    """All six cases at 85 dB, 110 MHz and 65 deg, but for those changed by case label."""
+    points = []
+    for held in loop.HOLDS:
+        for value in loop.SWINGS:
+            given = {"gain": 85.0, "ugf": 110e6, "margin": 65.0} | changes.get(loop.case_label(value, held), {})
+            points.append(swing(value, held=held, **given))
+    return points
 
 
 @pytest.mark.parametrize("order", [(-0.5, 0.0, 0.5), (0.5, 0.0, -0.5)])
 def test_lowest_gain_picks_its_own_loop_gain_and_beta(order):
     weak, middle, strong = order
-    figures = loop.figures([swing(weak, 81.0, 120e6, 70.0), swing(middle, 86.0, 110e6, 60.0),
-                            swing(strong, 85.0, 100e6, 65.0)])
+    figures = loop.figures(six({loop.swing_label(weak):   {"gain": 81.0, "ugf": 120e6, "margin": 70.0},
+                                loop.swing_label(middle): {"gain": 86.0, "margin": 60.0},
+                                loop.swing_label(strong): {"ugf": 100e6}}))
     assert figures["ota_gain_db"] == 81.0
     assert figures["loop_gain_db"] == 71.0
     assert figures["beta_dc"] == pytest.approx(0.3 + weak / 10)
@@ -245,10 +287,39 @@ def test_lowest_gain_picks_its_own_loop_gain_and_beta(order):
     assert figures["phase_margin_deg"] == 60.0
 
 
+@pytest.mark.parametrize("weak, other", [("cm20_p050", "p050"), ("p050", "cm20_p050"),
+                                         ("cm20_m050", "000"), ("000", "cm20_m050")])
+def test_lowest_of_six_in_either_order(weak, other):
+    points = six({weak:  {"gain": 81.2, "ugf": 95e6, "margin": 61.0},
+                  other: {"gain": 81.3, "ugf": 96e6, "margin": 62.0}})
+    picked = next(point for point in points if loop.case_label(point.swing, point.held) == weak)
+    figures = loop.figures(points)
+    assert figures["ota_gain_db"] == 81.2
+    assert figures["loop_gain_db"] == pytest.approx(71.2)
+    assert figures["beta_dc"] == picked.beta
+    assert figures[f"ota_gain_{weak}_db"] == 81.2
+    assert figures[f"ota_gain_{other}_db"] == 81.3
+    assert figures["dm_ugf_mhz"] == pytest.approx(95.0)
+    assert figures["phase_margin_deg"] == 61.0
+
+
+@pytest.mark.parametrize("weak", ["m050", "cm20_000"])
+def test_lowest_common_mode_figures_of_six(weak):
+    points = six({})
+    for point in points:
+        if loop.case_label(point.swing, point.held) == weak:
+            point.cm = loop.Loop(51.0, 25e6, 75.0)
+    figures = loop.figures(points)
+    assert figures["cm_gain_db"] == 51.0
+    assert figures["cm_ugf_mhz"] == pytest.approx(25.0)
+    assert figures["cm_phase_margin_deg"] == 75.0
+
+
 @pytest.mark.parametrize("margins, lowest", [((55.0, 70.0, 65.0), 55.0), ((70.0, 65.0, 52.0), 52.0)])
 def test_lowest_margins_in_either_order(margins, lowest):
     points = [swing(value, 85.0, 110e6, margin, cm_gain=72 - i, cm_ugf=(40 - 5 * i) * 1e6, cm_margin=margin + 20)
               for i, (value, margin) in enumerate(zip(loop.SWINGS, margins))]
+    points += [swing(value, 85.0, 110e6, 75.0, held=True) for value in loop.SWINGS]
     figures = loop.figures(points)
     assert figures["phase_margin_deg"] == lowest
     assert figures["cm_phase_margin_deg"] == lowest + 20
@@ -259,11 +330,68 @@ def test_lowest_margins_in_either_order(margins, lowest):
 
 def test_wrong_set_of_swings_fails():
     with pytest.raises(BenchError, match="are not"):
-        loop.figures([swing(value, 85.0, 110e6, 60.0) for value in (-0.5, 0.0, 0.0)])
+        loop.figures([swing(value, 85.0, 110e6, 60.0, held=held)
+                      for held in loop.HOLDS for value in (-0.5, 0.0, 0.0)])
+
+
+def test_three_refresh_cases_alone_fail():
+    with pytest.raises(BenchError, match="are not"):
+        loop.figures([swing(value, 85.0, 110e6, 60.0) for value in loop.SWINGS])
+
+
+def test_case_held_twice_fails():
+    points = six({})
+    points[0].held = True
+    with pytest.raises(BenchError, match="are not"):
+        loop.figures(points)
 
 
 def test_swing_labels():
     assert [loop.swing_label(value) for value in loop.SWINGS] == ["m050", "000", "p050"]
+    assert [loop.case_label(value, held) for held in loop.HOLDS for value in loop.SWINGS] == LABELS
+
+
+# ------------------------------------------------------------------------------
+# Held output common mode
+# ------------------------------------------------------------------------------
+
+@pytest.mark.parametrize("name", ["voc_5", "cm_voc_4"])
+@pytest.mark.parametrize("error_mv, passes", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_held_common_mode_within_1_mv(case, name, error_mv, passes):
+    set_figure(case, name, f"{1.67 + error_mv / 1e3:.6f}")
+    if passes:
+        loop.measure(case)
+    else:
+        with pytest.raises(BenchError, match=f"{name} is .* {error_mv:.2f} mV from 1.67 V"):
+            loop.measure(case)
+
+
+def test_refresh_common_mode_is_free(case):
+    set_figure(case, "voc_2", "1.6")
+    set_figure(case, "cm_voc_3", "1.7")
+    loop.measure(case)
+
+
+@pytest.mark.parametrize("error_mv, passes", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
+def test_operating_point_check_on_its_own(error_mv, passes):
+    figures = {"swing_1": 0.5, "held_1": 1, "vod_1": 1.0, "cm_vod_1": 1.0,
+               "voc_1": 1.67, "cm_voc_1": 1.67 + error_mv / 1e3}
+    if passes:
+        loop.check_operating_point(figures, 1)
+    else:
+        with pytest.raises(BenchError, match="cm_voc_1 is"):
+            loop.check_operating_point(figures, 1)
+
+
+def test_held_flag_must_be_0_or_1(case):
+    set_figure(case, "held_4", "0.5")
+    with pytest.raises(BenchError, match="held_4 is 0.5, not 0 or 1"):
+        loop.measure(case)
+
+
+def test_three_case_run_of_the_old_deck_fails():
+    with pytest.raises(BenchError, match="printed no held_1"):
+        loop.measure(THREE)
 
 
 # ------------------------------------------------------------------------------
@@ -292,6 +420,7 @@ def cut_at(path, frequency):
 
 BROKEN = {
     "missing loop file": (lambda folder: (folder / "loop_2.txt").unlink(), "loop file not found"),
+    "missing held file": (lambda folder: (folder / "loop_6.txt").unlink(), "loop file not found"),
     "missing log":       (lambda folder: (folder / "run.log").unlink(), "log not found"),
     "missing column":    (lambda folder: drop_column(folder / "loop_1.txt", "cm_ix_im"), "no column cm_ix_im"),
     "garbled number":    (lambda folder: edit(folder / "loop_3.txt", first_value(folder / "loop_3.txt", "dm_vy_re"),
@@ -301,12 +430,15 @@ BROKEN = {
     "short row":         (lambda folder: edit(folder / "loop_2.txt", first_value(folder / "loop_2.txt", "cm_ix_im") + " \n",
                                               "\n"), "values under"),
     "header only":       (lambda folder: header_only(folder / "loop_2.txt"), "0 data rows"),
-    "no vod_2":          (lambda folder: edit(folder / "run.log", "vod_2 = 6.9722E-14\n", ""), "printed no vod_2"),
-    "vod 5 mV off":      (lambda folder: edit(folder / "run.log", "vod_3 = 0.999975", "vod_3 = 1.005"), "vod_3 is"),
-    "cm_vod 5 mV off":   (lambda folder: edit(folder / "run.log", "cm_vod_1 = -0.999975", "cm_vod_1 = -0.995"),
-                          "cm_vod_1 is"),
-    "garbled figure":    (lambda folder: edit(folder / "run.log", "swing_2 = 0", "swing_2 = 0,0"), "not a number"),
-    "no unity crossing": (lambda folder: cut_at(folder / "loop_2.txt", 1e8), "stays above unity"),
+    "no vod_2":          (lambda folder: set_figure(folder, "vod_2"), "printed no vod_2"),
+    "no held_4":         (lambda folder: set_figure(folder, "held_4"), "printed no held_4"),
+    "no cm_voc_6":       (lambda folder: set_figure(folder, "cm_voc_6"), "printed no cm_voc_6"),
+    "vod 5 mV off":      (lambda folder: set_figure(folder, "vod_3", "1.005"), "vod_3 is"),
+    "cm_vod 5 mV off":   (lambda folder: set_figure(folder, "cm_vod_1", "-0.995"), "cm_vod_1 is"),
+    "held vod 5 mV off": (lambda folder: set_figure(folder, "vod_6", "0.995"), "vod_6 is"),
+    "voc 1.01 mV off":   (lambda folder: set_figure(folder, "voc_4", "1.67101"), "voc_4 is"),
+    "garbled figure":    (lambda folder: set_figure(folder, "swing_2", "0,0"), "not a number"),
+    "no unity crossing": (lambda folder: cut_at(folder / "loop_2.txt", 1e7), "stays above unity"),
 }
 
 
@@ -318,7 +450,8 @@ def test_broken_run_raises(case, fault):
         loop.measure(case)
 
 
-@pytest.mark.parametrize("fault", ["missing loop file", "vod 5 mV off", "no unity crossing"])
+@pytest.mark.parametrize("fault", ["missing loop file", "missing held file", "vod 5 mV off", "voc 1.01 mV off",
+                                   "no unity crossing"])
 def test_broken_run_exits_non_zero(case, fault):
     damage, words = BROKEN[fault]
     damage(case)

@@ -35,8 +35,9 @@ def test_loop_figures_agree(runs):
     merged, fingers = runs["loopgain_merged"], runs["loopgain_fingers"]
     assert "ota_gain_db" in merged.values, merged.text
     assert "ota_gain_db" in fingers.values, fingers.text
+    # six cases, their lowest, and the loop gains of both loops
     decibels = [name for name in merged.values if name.endswith("_db")]
-    assert len(decibels) == 6
+    assert len(decibels) == 9
     for name in decibels:
         difference = merged.values[name] - fingers.values[name]
         assert abs(difference) <= GAIN_DB, f"{name}: merged and per-finger differ by {difference:.4f} dB"

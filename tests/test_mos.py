@@ -9,7 +9,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
-from alrune.compiler.description import MosDevice, load
+from alrune.compiler.description import DescriptionError, MosDevice, load
 from alrune.compiler.mos import MosError, build_mos_cell
 from alrune.compiler.netlister import netlist
 from alrune.devices import mos
@@ -67,7 +67,19 @@ def test_mirror_groups_keep_one_diffusion():
 def test_no_common_net_breaks_the_diffusion():
     islands = mos.plan_row([A, C], 500)
     assert len(islands) == 2
-    assert [strip.net for strip in islands[1].strips] == ["Y", "X"]
+    assert [strip.net for strip in islands[1].strips] == ["X", "Y"]
+
+
+def test_drains_face_each_other_across_a_break():
+    for first, second in ((A, C), (C, A)):
+        islands = mos.plan_row([first, second], 500)
+        facing = (islands[0].strips[-1].net, islands[1].strips[0].net)
+        assert facing == (first.d, second.d)
+
+
+def test_a_dummy_may_face_either_terminal():
+    islands = mos.plan_row([A, DM, C], 500)
+    assert [strip.net for strip in islands[-1].strips] == ["Y", "X"]
 
 
 def test_first_finger_turns_to_share():
@@ -98,7 +110,7 @@ def test_mirror_row_breaks_both_sides_alike():
     one, two, three = device("A", "G", "VSSA"), device("B", "D2", "VSSA"), device("C", "D3", "VSSA")
     row = [one, two, three, three, two, one, one, two, three, three, two, one]
     islands = mos.plan_row(row, 2000)
-    assert island_letters(islands) == ["AB", "CCB", "AA", "BCC", "BA"]
+    assert island_letters(islands) == ["AB", "CC", "BAAB", "CC", "BA"]
     width = islands[-1].right
     assert [(island.left, island.right) for island in islands] == \
            [(width - island.right, width - island.left) for island in reversed(islands)]
@@ -230,3 +242,79 @@ def test_finger_width_limit():
     mos.check_size("sg13_hv_nmos", mos.FINGER_MAX, 500)
     with pytest.raises(mos.RowError, match="above the 10 um"):
         mos.check_size("sg13_hv_nmos", mos.FINGER_MAX + 5, 500)
+
+
+# ------------------------------------------------------------------------------
+# Described track orders, shields and full columns
+# ------------------------------------------------------------------------------
+
+def ordered(tmp_path, lines):
+    """good_mos.toml with extra lines in its [cell] table."""
+    text = (CASES / "good_mos.toml").read_text()
+    path = tmp_path / "ordered.toml"
+    path.write_text(text.replace('ports = ["D1", "D2", "G", "S", "VSSA", "VDDA", "VSUB"]\n',
+                                 'ports = ["D1", "D2", "G", "S", "VSSA", "VDDA", "VSUB"]\n' + lines))
+    return path
+
+
+def metal2_tracks(canvas):
+    """y centres of the Metal2 tracks, lowest first, with their spans."""
+    found = {}
+    for polygon in shapes(canvas, "Metal2").each():
+        box = polygon.bbox()
+        if box.height() == 400:
+            found.setdefault(box.center().y, []).append((box.left, box.right))
+    return dict(sorted(found.items()))
+
+
+def test_strip_order_and_shield_track(tmp_path):
+    description = load(ordered(tmp_path, 'strips = ["VSSA", "D1", "D2", "VSSA", "S"]\n'))
+    assert description.strips == ["VSSA", "D1", "D2", "VSSA", "S"]
+    shielded = metal2_tracks(build_mos_cell(description))
+    plain = metal2_tracks(build_mos_cell(load(CASES / "good_mos.toml")))
+    assert sum(map(len, shielded.values())) == sum(map(len, plain.values())) + 1
+
+
+def test_shield_track_spans_its_net(tmp_path):
+    canvas = build_mos_cell(load(ordered(tmp_path, 'strips = ["VSSA", "D1", "D2", "VSSA", "S"]\n')))
+    spans = [span for found in metal2_tracks(canvas).values() for span in found]
+    repeated = [span for span in set(spans) if spans.count(span) == 2]
+    assert len(repeated) == 1
+
+
+def test_strip_order_must_hold_every_strip_net(tmp_path):
+    description = load(ordered(tmp_path, 'strips = ["VSSA", "D1", "D2"]\n'))
+    with pytest.raises(MosError, match="strips in \\[cell\\] leaves out S"):
+        build_mos_cell(description)
+
+
+@pytest.mark.parametrize("lines, message", [
+    ('strips = ["VSSA", "VSSA", "D1", "D2", "S"]\n', "neighbouring"),
+    ('strips = ["VSSA", "D9", "D1", "D2", "S"]\n', "not a port"),
+    ('strips = "VSSA"\n', "non-empty list"),
+    ('strips = []\n', "non-empty list"),
+    ('columns = "half"\n', "columns"),
+])
+def test_bad_track_order_is_refused(tmp_path, lines, message):
+    with pytest.raises(DescriptionError, match=message):
+        load(ordered(tmp_path, lines))
+
+
+def test_shield_bus_is_joined_by_its_tracks(tmp_path):
+    shielded = build_mos_cell(load(ordered(tmp_path, 'buses = ["VSSA", "D1", "D2", "VSSA", "S", "G", "VDDA", "VSUB"]\n')))
+    plain = build_mos_cell(load(ordered(tmp_path, 'buses = ["VSSA", "D1", "D2", "S", "G", "VDDA", "VSUB"]\n')))
+    assert shapes(shielded, "Metal3").count() == shapes(plain, "Metal3").count() + 1
+
+    # one more Via2 on every VSSA track, the gate track of the dummy among them
+    vssa_tracks = 2
+    assert shapes(shielded, "Via2").count() == shapes(plain, "Via2").count() + vssa_tracks
+
+
+def test_full_columns_reach_the_top_track(tmp_path):
+    own = build_mos_cell(load(ordered(tmp_path, 'strips = ["VSSA", "D1", "D2", "S"]\n')))
+    full = build_mos_cell(load(ordered(tmp_path, 'strips = ["VSSA", "D1", "D2", "S"]\ncolumns = "full"\n')))
+    top = max(y for y in metal2_tracks(full))
+    columns = [polygon.bbox() for polygon in shapes(full, "Metal1").each() if polygon.bbox().width() == mos.COLUMN]
+    assert columns and all(box.top > top for box in columns)
+    short = [polygon.bbox() for polygon in shapes(own, "Metal1").each() if polygon.bbox().width() == mos.COLUMN]
+    assert any(box.top < top for box in short)

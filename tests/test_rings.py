@@ -10,6 +10,7 @@ from pathlib import Path
 import klayout.db as kdb
 import pytest
 
+from alrune.compiler.description import load
 from alrune.checks.rings import measure, report
 from alrune.pdk import layer, layers, rule
 from check_helpers import BAD_GDS, CONTACT, DBU, ROOT, VIA, bad_gds, last_line, run_module
@@ -725,7 +726,8 @@ def test_block_instance_moved_out_fails(blocks, tmp_path):
             instance.transform(kdb.Trans(0, 40000))
     layout.write(str(gds))
     problems = measure(OTA, gds).problems
-    assert "ring 1 psub VSUB finds no instance CMFB at (0.000, 52.000) um" in problems
+    x, y = load(OTA).instance("CMFB").at
+    assert f"ring 1 psub VSUB finds no instance CMFB at ({x:.3f}, {y:.3f}) um" in problems
     assert any(re.fullmatch(r"ring 1 psub VSUB holds \d+ gates, \d+ expected", problem) for problem in problems)
 
 

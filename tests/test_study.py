@@ -8,7 +8,7 @@ from pathlib import Path
 
 import pytest
 
-from alrune.design import halfcircuit, report, stage1, study
+from alrune.design import fullota, halfcircuit, report, search, stage1, study
 
 ROOT     = Path(__file__).resolve().parents[1]
 RESULTS  = ROOT / "alrune" / "design" / "stage1.json"
@@ -40,9 +40,10 @@ def test_results_cover_every_corner(results):
 
 
 # Listed miss: with the next stage's replicas and wells in the load, the
-# single-pole settling budget at ss_hot comes to 20.43 ns (make sizing on
-# ba02782). The stage's settling testbench decides the row.
-@pytest.mark.xfail(strict=True, reason="settling budget 20.43 ns at ss_hot, over 20 ns")
+# single-pole settling budget at ss_hot comes to 20.36 ns (make sizing on
+# 478cbb5 with the working-tree changes of the sizing mend). The stage's
+# settling testbench decides the row.
+@pytest.mark.xfail(strict=True, reason="settling budget 20.36 ns at ss_hot, over 20 ns")
 def test_committed_study_meets_every_budget(results):
     for name in CORNERS:
         assert results["failures"][name] == []
@@ -79,6 +80,38 @@ def test_widths_come_from_the_tables(results):
         branch = branches[row["name"]]
         assert (row["w_um"], row["l_um"], row["ng"]) == (pytest.approx(branch.w_um, rel=1e-6), branch.l_um, branch.ng)
         assert (row["current_ua"], row["gm_id_target"]) == (branch.current_ua, branch.gm_id)
+
+
+def test_instances_are_the_drawn_cells(results):
+    drawn = fullota.drawn_sizes()
+    assert sorted(results["instances"]) == sorted(drawn)
+    for name, size in results["instances"].items():
+        assert fullota.Size(**size) == drawn[name], name
+
+
+def test_study_counts_dummies_among_the_drawn_fingers():
+    # ota_amp holds 715 active fingers and 48 dummies
+    active = sum(size.ng for size in fullota.drawn_sizes().values())
+    assert (active, fullota.drawn_devices(fullota.AMP)) == (715, 763)
+
+
+def test_summary_names_the_search_run(results):
+    summary = results["search"]
+    assert summary["revision"] == search.run_revision()
+    assert summary["drawn"] == sum(1 for row in search.read() if row["drawn"])
+    assert sum(row["chosen"] for row in summary["rows"]) == 1
+
+
+def test_summary_leaves_out_undrawn_points(monkeypatch):
+    chosen = {branch.name: branch for branch in stage1.BRANCHES}
+    values = tuple(getattr(chosen[branch], name) for branch, name, _ in search.GRID)
+    row = dict(zip(search.COLUMNS, values), **{name: 1.0 for name in search.FIGURES}, usable=1, drawn=1, reason="")
+    undrawn = dict(row, **{name: None for name in search.FIGURES}, usable=0, drawn=0, reason="MIP too wide")
+    monkeypatch.setattr(search, "read", lambda: [row, undrawn])
+    monkeypatch.setattr(search, "run_revision", lambda: "abc1234")
+    summary = study.search_summary(chosen)
+    assert (summary["points"], summary["drawn"], summary["usable"]) == (2, 1, 1)
+    assert [entry["chosen"] for entry in summary["rows"]] == [True]
 
 
 def test_constants_are_the_code(results):
@@ -127,6 +160,15 @@ def test_columns_take_a_longer_header():
 def test_row_of_the_wrong_length_fails(row):
     with pytest.raises((IndexError, ValueError)):
         report.table(("Corner", "Slope"), [row])
+
+
+def test_instances_of_one_size_share_a_row():
+    size = {"device": "sg13_hv_nmos", "w": 35.76, "l": 3.0, "ng": 4}
+    instances = {"MB1": size, "MB2": size, "MB4": dict(size, ng=5), "MKP": size, "MX": size}
+    assert report.instance_groups(instances) == [(["MKP"], "sink"), (["MB1"], "sink bias"), (["MB2"], "sink bias"),
+                                                 (["MB4"], "sink bias"), (["MX"], "-")]
+    instances["MB4"] = size
+    assert report.instance_groups(instances)[1] == (["MB1", "MB2", "MB4"], "sink bias")
 
 
 # ------------------------------------------------------------------------------

@@ -6,7 +6,9 @@
 # a route or a ring of its net on another layer. A tap joins a pin to the
 # route by a straight wire at right angles to it. Each port is labelled at
 # the first point of the first route of its net, which may end in the open
-# as the block's pin.
+# as the block's pin. Every metal drawn is held with its net, and a shape
+# that touches a shape of another net, or a shape of an instance that is not
+# a pin of its own net, refuses the block.
 
 from dataclasses import dataclass
 
@@ -16,7 +18,7 @@ from alrune.compiler.mos import TAP_WIDTH, _tap, build_mos_cell
 from alrune.compiler.tiler import tile_mim_array
 from alrune.devices import mim, ring as bands
 from alrune.devices.geometry import Canvas, nm
-from alrune.pdk import rule
+from alrune.pdk import layer as gds_layer, rule
 
 
 class AssemblyError(ValueError):
@@ -62,6 +64,9 @@ ORIENT = {
 # TopMetal1 patch's south edge, at opposite ends
 CAP_PIN = 1000
 
+# side of a bin of the short check's shape index
+BIN = 10000
+
 
 @dataclass
 class Pin:
@@ -91,6 +96,81 @@ def _inside(point, box):
 def _overlap(first, second):
     box = (max(first[0], second[0]), max(first[1], second[1]), min(first[2], second[2]), min(first[3], second[3]))
     return box if box[0] < box[2] and box[1] < box[3] else None
+
+
+def _touch(first, second):
+    """Common box of two boxes, also where they share only an edge or a corner."""
+    box = (max(first[0], second[0]), max(first[1], second[1]), min(first[2], second[2]), min(first[3], second[3]))
+    return box if box[0] <= box[2] and box[1] <= box[3] else None
+
+
+# ------------------------------------------------------------------------------
+# Shapes by net
+# ------------------------------------------------------------------------------
+
+def _reach(point, box):
+    """Distance from a point to the nearest point of a box, along the axes."""
+    x = min(max(point[0], box[0]), box[2])
+    y = min(max(point[1], box[1]), box[3])
+    return abs(x - point[0]) + abs(y - point[1])
+
+
+@dataclass
+class Shape:
+    box:  tuple
+    nets: frozenset      # nets that may touch the shape
+    name: str
+
+
+class _Index:
+    """Shapes binned on a square grid."""
+
+    def __init__(self):
+        self.shapes = []
+        self.bins = {}
+
+    @staticmethod
+    def _keys(box):
+        for column in range(box[0] // BIN, box[2] // BIN + 1):
+            for row in range(box[1] // BIN, box[3] // BIN + 1):
+                yield column, row
+
+    def add(self, shape):
+        number = len(self.shapes)
+        self.shapes.append(shape)
+        for key in self._keys(shape.box):
+            self.bins.setdefault(key, []).append(number)
+
+    def touching(self, box):
+        numbers = set()
+        for key in self._keys(box):
+            numbers.update(self.bins.get(key, ()))
+        found = []
+        for number in sorted(numbers):
+            common = _touch(box, self.shapes[number].box)
+            if common:
+                found.append((self.shapes[number], common))
+        return found
+
+
+def _cell_metal(canvas, pins, metal):
+    """Boxes of one metal of a cell, each with the pins on its merged shape."""
+    index = canvas.layout.find_layer(*gds_layer(metal))
+    if index is None:
+        return []
+    points = [(name, point) for name, (pin_metal, point, _) in pins.items() if pin_metal == metal]
+    labels = canvas.layout.find_layer(*gds_layer(metal, "pin"))
+    if labels is not None:
+        points += [(shape.text.string, (shape.text.x, shape.text.y))
+                   for shape in canvas.cell.shapes(labels).each(db.Shapes.STexts)]
+
+    boxes = []
+    for polygon in db.Region(canvas.cell.begin_shapes_rec(index)).merged().each():
+        names = frozenset(name for name, point in points if polygon.inside(db.Point(*point)))
+        for part in polygon.decompose_trapezoids():
+            box = part.bbox()
+            boxes.append(((box.left, box.bottom, box.right, box.top), names))
+    return boxes
 
 
 # ------------------------------------------------------------------------------
@@ -186,14 +266,23 @@ class _Assembly:
         self.extents = {}        # instance name -> box
         self.wires = []
         self.stacks = []         # (lower, upper, box) of every via stack drawn
+        self.placed = {}         # instance name -> (cell name, canvas, pins, trans, nets)
+        self.footprints = _Index()
+        self.metals = {}         # (cell name, metal) -> boxes with their pins
+        self.loaded = set()      # (instance name, metal) in the index
+        self.shapes = {}         # metal -> _Index
+        self.drawn = []          # (metal, box, net, kind, origin, where) in drawing order
 
-    def stack(self, lower, upper, box, where):
+    def stack(self, lower, upper, box, net, where):
         """A via stack, once: a second landing on the same crossing reuses the first."""
         pair = tuple(sorted((METALS.index(lower), METALS.index(upper))))
         if any(drawn == pair and _overlap(box, other) for drawn, other in self.stacks):
             return
         via_stack(self.canvas, lower, upper, box, where)
         self.stacks.append((pair, box))
+        centre = ((box[0] + box[2]) // 2, (box[1] + box[3]) // 2)
+        for metal in METALS[pair[0]:pair[1] + 1]:
+            self.drawn.append((metal, box, net, "via landing", centre, where))
 
     def where(self, line):
         return f"{self.block.path}:{line}"
@@ -225,12 +314,16 @@ class _Assembly:
 
             bbox = canvas.cell.bbox().transformed(trans)
             self.extents[instance.name] = (bbox.left, bbox.bottom, bbox.right, bbox.top)
+            self.placed[instance.name] = (name, canvas, pins, trans, instance.pins)
+            self.footprints.add(Shape(self.extents[instance.name], frozenset(), instance.name))
             placed = {}
             for pin, (metal, point, box) in pins.items():
                 moved = db.Box(*box).transformed(trans)
                 moved_point = trans * db.Point(*point)
                 placed[pin] = Pin(instance.pins.get(pin, ""), metal, (moved_point.x, moved_point.y),
                                   (moved.left, moved.bottom, moved.right, moved.top))
+                self._index(metal).add(Shape(placed[pin].box, frozenset((placed[pin].net,)) - {""},
+                                             f"pin {instance.name}.{pin} of net {placed[pin].net or 'none'}"))
             self.pins[instance.name] = placed
 
         names = list(self.extents)
@@ -280,6 +373,7 @@ class _Assembly:
             _tap(self.canvas, inner, bands.SIDES, True)
             for _, box in bands.bands(inner, TAP_WIDTH, bands.SIDES):
                 self.wires.append(Wire(ring.supply, "Metal1", box, "ring"))
+                self.drawn.append(("Metal1", box, ring.supply, "ring", box[:2], where))
 
     # routes
     def routes(self):
@@ -299,6 +393,7 @@ class _Assembly:
                 box = _box((start, end), width // 2)
                 self.canvas.box(route.layer, *box)
                 self.wires.append(Wire(route.net, route.layer, box, f"route {number}"))
+                self.drawn.append((route.layer, box, route.net, "route", start, where))
             drawn.append((route, points, width, where, number))
 
         for route, points, width, where, number in drawn:
@@ -319,7 +414,7 @@ class _Assembly:
         if isinstance(value, str):
             pin = self.pin(value, route.net, where, "route end")
             if pin.layer != route.layer:
-                self.stack(pin.layer, route.layer, _overlap(end, pin.box) or end, where)
+                self.stack(pin.layer, route.layer, _overlap(end, pin.box) or end, route.net, where)
             return
 
         for name, pins in self.pins.items():
@@ -329,7 +424,7 @@ class _Assembly:
                         raise AssemblyError(f"{where}: route end at {point[0] / 1000:g}, {point[1] / 1000:g} um "
                                             f"is on pin {name}.{pin_name} of net {pin.net}")
                     if pin.layer != route.layer:
-                        self.stack(pin.layer, route.layer, _overlap(end, pin.box), where)
+                        self.stack(pin.layer, route.layer, _overlap(end, pin.box), route.net, where)
                     return
 
         landed = False
@@ -340,7 +435,7 @@ class _Assembly:
                 raise AssemblyError(f"{where}: route end at {point[0] / 1000:g}, {point[1] / 1000:g} um is on a "
                                     f"{wire.layer} wire of net {wire.net}")
             if wire.layer != route.layer and not landed:
-                self.stack(wire.layer, route.layer, _overlap(end, wire.box), where)
+                self.stack(wire.layer, route.layer, _overlap(end, wire.box), route.net, where)
             landed = True
         if not landed and not open_end:
             raise AssemblyError(f"{where}: route end at {point[0] / 1000:g}, {point[1] / 1000:g} um is on no pin, "
@@ -373,10 +468,52 @@ class _Assembly:
         wire = _box((pin.point, foot), width // 2)
         self.canvas.box(layer, *wire)
         self.wires.append(Wire(route.net, layer, wire, f"tap {tap.instance}.{tap.pin}"))
+        self.drawn.append((layer, wire, route.net, f"tap {tap.instance}.{tap.pin}", pin.point, where))
         if layer != pin.layer:
-            self.stack(pin.layer, layer, _overlap(wire, pin.box), where)
+            self.stack(pin.layer, layer, _overlap(wire, pin.box), route.net, where)
         if layer != route.layer:
-            self.stack(layer, route.layer, _overlap(wire, _box((foot, foot), across // 2)), where)
+            self.stack(layer, route.layer, _overlap(wire, _box((foot, foot), across // 2)), route.net, where)
+
+    # shorts
+    def _index(self, metal):
+        if metal not in self.shapes:
+            self.shapes[metal] = _Index()
+        return self.shapes[metal]
+
+    def _load(self, metal, box):
+        """Shapes of the instances that a box reaches, read on first use."""
+        for footprint, _ in self.footprints.touching(box):
+            name = footprint.name
+            if (name, metal) in self.loaded:
+                continue
+            self.loaded.add((name, metal))
+            cell, canvas, pins, trans, nets = self.placed[name]
+            if (cell, metal) not in self.metals:
+                self.metals[(cell, metal)] = _cell_metal(canvas, pins, metal)
+            for cell_box, names in self.metals[(cell, metal)]:
+                moved = db.Box(*cell_box).transformed(trans)
+                allowed = frozenset(nets.get(pin, "") for pin in names) - {""}
+                if names:
+                    pin = sorted(names)[0]
+                    text = f"pin {name}.{pin} of net {nets.get(pin) or 'none'}"
+                else:
+                    text = f"a shape of instance {name} on no pin"
+                self._index(metal).add(Shape((moved.left, moved.bottom, moved.right, moved.top), allowed, text))
+
+    def shorts(self):
+        """Every shape drawn against the shapes before it and the instances below it."""
+        for metal, box, net, kind, origin, where in self.drawn:
+            self._load(metal, box)
+            index = self._index(metal)
+            found = [(shape, common) for shape, common in index.touching(box) if net not in shape.nets]
+            if found:
+                # the short nearest the start of the shape is named
+                shape, common = min(found, key=lambda item: _reach(origin, item[1]))
+                x, y = (common[0] + common[2]) // 2, (common[1] + common[3]) // 2
+                raise AssemblyError(f"{where}: {kind} of net {net} touches {shape.name} "
+                                    f"at {x / 1000:g}, {y / 1000:g} um on {metal}")
+            article = "a" if kind in ("route", "via landing") else "the"
+            index.add(Shape(box, frozenset((net,)), f"{article} {kind} of net {net}"))
 
     # labels
     def labels(self):
@@ -397,5 +534,6 @@ def assemble(block, built=None):
     assembly.place()
     assembly.rings()
     assembly.routes()
+    assembly.shorts()
     assembly.labels()
     return assembly.canvas

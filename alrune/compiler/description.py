@@ -18,14 +18,15 @@ PRIMITIVES  = MOS_DEVICES + (UNIT_DEVICE,)
 LETTERS     = frozenset(string.ascii_letters)
 
 TOP_KEYS    = {"cell", "unit", "device", "grid", "ring"}
-CELL_KEYS   = {"name", "ports", "ground", "buses"}
+CELL_KEYS   = {"name", "ports", "ground", "buses", "strips", "gates", "columns"}
 UNIT_KEYS   = {"device", "w", "l"}
 DEVICE_KEYS = {"top", "bottom", "dummy", "w", "l"}
 MOS_KEYS    = {"d", "g", "s", "b", "dummy"}
 GRID_KEYS   = {"name", "legend", "rows"}
 RING_KEYS   = {"kind", "supply", "well", "encloses", "sides"}
+COLUMNS     = ("own", "full")
 
-BLOCK_KEYS      = {"cell", "instance", "route", "routes", "ring"}
+BLOCK_KEYS      = {"cell", "instance", "route", "routes", "ring", "symmetry"}
 BLOCK_CELL_KEYS = {"name", "ports", "nets"}
 INSTANCE_KEYS   = {"name", "device", "cell", "w", "l", "ng", "pins", "at", "orient"}
 ROUTE_KEYS      = {"net", "layer", "width", "path", "taps", "tap_width"}
@@ -136,6 +137,9 @@ class Description:
     grids:       list = field(default_factory=list)
     rings:       list = field(default_factory=list)
     buses:       list = field(default_factory=list)
+    strips:      list = field(default_factory=list)
+    gates:       list = field(default_factory=list)
+    columns:     str = "own"
 
     is_block = False
 
@@ -474,8 +478,27 @@ def _cell(top):
     ground = cell.text("ground", required=False)
     if ground is not None and ground not in ports:
         raise cell.error(cell.line("ground"), f"ground '{ground}' is not one of the ports in [cell]")
-    buses = _names(cell, "buses", ports, "ports", [])
-    return name, ports, ground or "", buses
+    buses = _track_order(cell, "buses", ports)
+    tracks = {key: _track_order(cell, key, ports) for key in ("strips", "gates")}
+    tracks["columns"] = cell.text("columns", required=False) or "own"
+    if tracks["columns"] not in COLUMNS:
+        raise cell.error(cell.line("columns"), f"columns in [cell] must be one of {', '.join(COLUMNS)}")
+    return name, ports, ground or "", buses, tracks
+
+
+def _track_order(cell, key, ports):
+    """Track or bus order, where a net named again is a shield."""
+    value = cell.get(key, required=False)
+    if value is None:
+        return []
+    if not isinstance(value, list) or not value or not all(isinstance(item, str) for item in value):
+        raise cell.error(cell.line(key), f"{key} in [cell] must be a non-empty list of ports")
+    for number, item in enumerate(value):
+        if item not in ports:
+            raise cell.error(cell.line(key), f"{key} in [cell] names '{item}', which is not a port")
+        if number and value[number - 1] == item:
+            raise cell.error(cell.line(key), f"{key} in [cell] names '{item}' on two neighbouring tracks")
+    return list(value)
 
 
 def _unit(top):
@@ -1011,7 +1034,7 @@ def _load(path, loaded, stack):
         return _block(top, loaded, stack + [path.resolve()])
 
     top.known(TOP_KEYS)
-    name, ports, ground, buses = _cell(top)
+    name, ports, ground, buses, tracks = _cell(top)
     unit_device, unit_w, unit_l = _unit(top)
     if unit_device in MOS_DEVICES:
         devices = _mos_devices(top, ports, unit_w, unit_l) if "device" in top.data else {}
@@ -1019,7 +1042,8 @@ def _load(path, loaded, stack):
         devices = _devices(top, ports, unit_w, unit_l)
     grids = _grids(top, devices)
     rings = _rings(top, ports, unit_device, grids)
-    return Description(str(path), name, ports, ground, unit_device, unit_w, unit_l, devices, grids, rings, buses)
+    return Description(str(path), name, ports, ground, unit_device, unit_w, unit_l, devices, grids, rings, buses,
+                       tracks["strips"], tracks["gates"], tracks["columns"])
 
 
 def load(path):

@@ -88,6 +88,9 @@ class _Tracks:
         self.rows = []          # (net, y, [via1 x])
         self.nets = []
 
+    def vias(self, net, y):
+        return next(list(xs) for found, level, xs in self.rows if found == net and level == y)
+
     def add(self, net, y, x):
         for entry in self.rows:
             if entry[0] == net and entry[1] == y:
@@ -98,7 +101,17 @@ class _Tracks:
             self.nets.append(net)
 
 
-def _draw_row(canvas, tracks, devices, width, length, base, flip):
+def _band(found, order, what):
+    """Track nets of a band in the described order, shields included."""
+    if not order:
+        return found
+    missing = [net for net in found if net not in order]
+    if missing:
+        raise MosError(f"{what} in [cell] leaves out {', '.join(missing)}")
+    return [net for net in order if net in found]
+
+
+def _draw_row(canvas, tracks, devices, width, length, base, flip, orders=((), ()), full=False):
     """One row from base upwards, or its mirror image in y when flipped."""
     islands = mos.plan_row(devices, length)
     offset = -islands[-1].right // 2
@@ -111,13 +124,24 @@ def _draw_row(canvas, tracks, devices, width, length, base, flip):
         for strip in island.strips:
             if strip.net not in strip_nets:
                 strip_nets.append(strip.net)
+    gate_nets = _band(gate_nets, orders[0], "gates")
+    strip_nets = _band(strip_nets, orders[1], "strips")
 
     bottom = base + GATE_BAND + len(gate_nets) * TRACK_PITCH
     top = bottom + width
     height = top + STRIP_BAND + len(strip_nets) * TRACK_PITCH - base
-    gate_y = {net: bottom - GATE_BAND - TRACK_WIDTH // 2 - k * TRACK_PITCH for k, net in enumerate(gate_nets)}
-    strip_y = {net: top + STRIP_BAND + TRACK_WIDTH // 2 + k * TRACK_PITCH for k, net in enumerate(strip_nets)}
+    gate_all = [(net, bottom - GATE_BAND - TRACK_WIDTH // 2 - k * TRACK_PITCH) for k, net in enumerate(gate_nets)]
+    strip_all = [(net, top + STRIP_BAND + TRACK_WIDTH // 2 + k * TRACK_PITCH) for k, net in enumerate(strip_nets)]
+    gate_y, strip_y = {}, {}
+    for found, band in ((gate_y, gate_all), (strip_y, strip_all)):
+        for net, y in band:
+            found.setdefault(net, y)
     contacts = mos.contact_rows(width)
+
+    # full columns and gate stubs run across their whole band, so the two
+    # halves of a pair see the same columns whatever their tracks
+    column_top = strip_all[-1][1]
+    stub_bottom = gate_all[-1][1]
     via_half = mos.VIA1 // 2
 
     def level(y):
@@ -140,7 +164,7 @@ def _draw_row(canvas, tracks, devices, width, length, base, flip):
                 draw("Cont", x - mos.CONT // 2, bottom + y - mos.CONT // 2, x + mos.CONT // 2, bottom + y + mos.CONT // 2)
             y_via = strip_y[strip.net]
             draw("Metal1", x - mos.COLUMN // 2, bottom + contacts[0] - mos.CONT // 2 - mos.M1_END,
-                 x + mos.COLUMN // 2, y_via + via_half + mos.VIA1_END)
+                 x + mos.COLUMN // 2, (column_top if full else y_via) + via_half + mos.VIA1_END)
             via(strip.net, x, y_via)
 
         # gates
@@ -150,10 +174,18 @@ def _draw_row(canvas, tracks, devices, width, length, base, flip):
             y_cont = bottom + mos.GCONT_Y
             draw("Cont", x - mos.CONT // 2, y_cont - mos.CONT // 2, x + mos.CONT // 2, y_cont + mos.CONT // 2)
             y_via = gate_y[finger.device.g]
-            draw("Metal1", x - mos.STUB // 2, y_via, x + mos.STUB // 2, y_cont + mos.CONT // 2 + mos.M1_END)
+            draw("Metal1", x - mos.STUB // 2, stub_bottom if full else y_via,
+                 x + mos.STUB // 2, y_cont + mos.CONT // 2 + mos.M1_END)
             draw("Metal1", x - mos.VIA_PAD // 2, y_via - via_half - mos.VIA1_END,
                  x + mos.VIA_PAD // 2, y_via + via_half + mos.VIA1_END)
             via(finger.device.g, x, y_via)
+
+    # shield tracks span the vias of their net's own track
+    for band, first in ((gate_all, gate_y), (strip_all, strip_y)):
+        for net, y in band:
+            if y != first[net]:
+                for x in tracks.vias(net, level(first[net])):
+                    tracks.add(net, level(y), x)
 
     left = islands[0].left + offset
     right = islands[-1].right + offset
@@ -166,12 +198,14 @@ def _draw_row(canvas, tracks, devices, width, length, base, flip):
 # Buses
 # ------------------------------------------------------------------------------
 
-def _draw_tracks(canvas, tracks, bus_x):
+def _draw_tracks(canvas, tracks, bus_x, shields=()):
     for net, y, xs in tracks.rows:
+        stops = [bus_x[net]] + [x for found, x in shields if found == net]
         left = min(xs) - mos.VIA1 // 2 - VIA_END
-        right = bus_x[net] + VIA2 // 2 + VIA_END
+        right = max(stops) + VIA2 // 2 + VIA_END
         canvas.box("Metal2", left, y - TRACK_WIDTH // 2, right, y + TRACK_WIDTH // 2)
-        _via(canvas, "Via2", bus_x[net], y)
+        for x in stops:
+            _via(canvas, "Via2", x, y)
 
 
 def _via(canvas, name, x, y):
@@ -259,7 +293,12 @@ def build_mos_cell(description):
     for grid in description.grids:
         for row in grid.rows:
             devices = [description.devices[grid.legend[letter]] for letter in row]
-            diffusion, poly, base = _draw_row(canvas, tracks, devices, width, length, base, len(polys) % 2 == 1)
+            try:
+                diffusion, poly, base = _draw_row(canvas, tracks, devices, width, length, base, len(polys) % 2 == 1,
+                                                  (description.gates, description.strips),
+                                                  description.columns == "full")
+            except MosError as error:
+                raise MosError(f"{description.path}: {error}") from None
             diffusions.append(diffusion)
             polys.append(poly)
 
@@ -280,17 +319,26 @@ def build_mos_cell(description):
         for net in (ring.supply, ring.well):
             if net and net not in nets:
                 nets.append(net)
+    order = nets
     if description.buses:
-        if sorted(description.buses) != sorted(nets):
+        if sorted(set(description.buses)) != sorted(nets):
             raise MosError(f"{description.path}: buses in [cell] must name exactly the nets {', '.join(sorted(nets))}")
-        nets = list(description.buses)
+        order = list(description.buses)
     first = oxide[2] + BUS_GAP + BUS_WIDTH // 2
-    bus_x = {net: first + index * BUS_PITCH for index, net in enumerate(nets)}
-    _draw_tracks(canvas, tracks, bus_x)
+    positions = [(net, first + index * BUS_PITCH) for index, net in enumerate(order)]
+
+    # a net named again gets a shield bus, joined by its tracks
+    bus_x, shields = {}, []
+    for net, x in positions:
+        if net in bus_x:
+            shields.append((net, x))
+        else:
+            bus_x[net] = x
+    _draw_tracks(canvas, tracks, bus_x, shields)
 
     lowest = min(y for _, y, _ in tracks.rows) - TRACK_WIDTH // 2
     highest = max(y for _, y, _ in tracks.rows) + TRACK_WIDTH // 2
-    core = (oxide[0], min(lowest, oxide[1]), bus_x[nets[-1]] + BUS_WIDTH // 2, max(highest, oxide[3]))
+    core = (oxide[0], min(lowest, oxide[1]), positions[-1][1] + BUS_WIDTH // 2, max(highest, oxide[3]))
 
     reach = {}
     for net, y, _ in tracks.rows:
@@ -300,10 +348,10 @@ def build_mos_cell(description):
 
     # buses run from their highest track or tie down to the pins
     foot = outer[1] - PIN_DROP
-    for net in nets:
-        x = bus_x[net]
+    for net, x in positions:
         if net not in reach:
             raise MosError(f"{description.path}: net {net} has a bus but no track or tie")
         canvas.box("Metal3", x - BUS_WIDTH // 2, foot, x + BUS_WIDTH // 2, reach[net])
-        canvas.label("Metal3", net, x, foot + PIN_HALF + VIA_END, half=PIN_HALF)
+        if x == bus_x[net]:
+            canvas.label("Metal3", net, x, foot + PIN_HALF + VIA_END, half=PIN_HALF)
     return canvas

@@ -10,6 +10,9 @@ from alrune import loop, operating, spice
 from alrune.compiler.description import DRAWING_GRID, load
 from alrune.compiler.netlister import netlist
 from alrune.design import gmid, kit
+from alrune.devices.geometry import nm
+from alrune.devices.mos import RowError as ContactError
+from alrune.devices.mos import contact_rows
 from alrune.spice import BenchError
 
 ROOT     = Path(__file__).resolve().parents[2]
@@ -40,6 +43,10 @@ MAIN = {
 }
 SINK_FINGERS   = ("MB1", "MB2", "MB4")
 SOURCE_FINGERS = ("MB3", "MB6", "MB8")
+
+
+class RowError(BenchError):
+    """A size that the drawn rows of its cell cannot hold."""
 
 
 @dataclasses.dataclass(frozen=True)
@@ -148,6 +155,54 @@ def drawn_sizes(path=AMP):
             for name, (kind, length) in kinds.items()}
 
 
+def drawn_devices(path=OTA):
+    """Fingers of the drawn block, dummies included, as extraction finds them."""
+    total = 0
+    for cell, count in _grid_cells(load(path)):
+        total += count * sum(len(list(cell.sites(grid))) for grid in cell.grids)
+    return total
+
+
+def on_rows(sizes, path=AMP):
+    """The sizes spread over the drawn finger counts, each finger on the drawing grid.
+
+    Width and length are kept and the finger count is the drawn one, because the rows hold
+    the matched patterns. A width then moves by at most half a grid step a finger.
+    """
+    cells = _grid_cells(load(path))
+    totals = _drawn_fingers(cells)
+    missing = sorted(set(sizes) - set(totals))
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not drawn in {Path(path).stem}")
+
+    placed, refused = {}, []
+    for name, size in sizes.items():
+        fingers = totals[name]
+        finger = round(round(size.w / fingers / DRAWING_GRID) * DRAWING_GRID, 3)
+        if finger > FINGER_MAX + 1e-9:
+            refused.append(f"{name} {size.w:g} um needs {size.w / fingers:.2f} um fingers on its {fingers}, "
+                           f"above {FINGER_MAX:g} um")
+            continue
+        try:
+            contact_rows(nm(finger))
+        except ContactError:
+            refused.append(f"{name} {size.w:g} um needs {finger:g} um fingers on its {fingers}, too narrow "
+                           "for a contact")
+            continue
+        placed[name] = Size(size.device, round(finger * fingers, 3), size.l, fingers)
+
+    # the devices of one cell share its unit
+    for cell, _ in cells:
+        units = {name: (round(placed[name].w / placed[name].ng, 3), placed[name].l)
+                 for name in cell.fingers() if name in placed}
+        if len(set(units.values())) > 1:
+            asked = ", ".join(f"{name} {w:g}/{l:g}" for name, (w, l) in units.items())
+            refused.append(f"the devices of {cell.name} share one finger and cannot be {asked} um")
+    if refused:
+        raise RowError("; ".join(refused))
+    return placed
+
+
 def differences(expected, drawn):
     """Instances whose drawn size is not the study's, each as a line."""
     lines = []
@@ -236,6 +291,11 @@ def _run(folder, bench, corner, text, names):
     return values
 
 
+def by_case(points):
+    """Figures of each loopgain case, the held ones apart from the refresh ones."""
+    return {loop.case_label(point.swing, point.held): dataclasses.asdict(point) for point in points}
+
+
 def evaluate(folder, corner, sizes):
     """Loop figures and saturation margin of the full OTA at one corner."""
     folder = Path(folder)
@@ -243,7 +303,7 @@ def evaluate(folder, corner, sizes):
     swings = tuple(f"{name}_{index}" for index in (1, 2, 3) for name in ("swing", "vod"))
     _run(folder / "loopgain", LOOPGAIN, corner, text, swings)
     points, figures = loop.measure(folder / "loopgain")
-    figures["swings"] = {loop.swing_label(point.swing): dataclasses.asdict(point) for point in points}
+    figures["swings"] = by_case(points)
     _run(folder / "ota_op", OTA_OP, corner, text, swings)
     found, lines = operating.read(folder / "ota_op" / "run.log")
     worst = operating.smallest(operating.margins(found, lines))

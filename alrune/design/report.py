@@ -9,6 +9,23 @@ from alrune.design import search as grid
 
 CORNERS = ("tt", "ss_hot", "ff_cold")
 
+# MOS instances of ota_amp by role, main devices first
+ROLES = (
+    (("MIP", "MIN"),        "input"),
+    (("MQP", "MQN"),        "icascode"),
+    (("MT",),               "tail"),
+    (("MSP", "MSN"),        "source"),
+    (("MCP", "MCN"),        "pcascode"),
+    (("MNP", "MNN"),        "ncascode"),
+    (("MKP", "MKN"),        "sink"),
+    (("MB1", "MB2", "MB4"), "sink bias"),
+    (("MB3", "MB6", "MB8"), "source bias"),
+    (("MB5",),              "pcascode bias diode"),
+    (("MB7",),              "ncascode bias diode"),
+    (("MB9",),              "tail bias"),
+    (("MB10",),             "VBQ diode"),
+)
+
 
 def table(headers, rows):
     """A simple reStructuredText table with every column as wide as its longest cell."""
@@ -29,6 +46,22 @@ def heading(number, title, mark="="):
 
 def f(value, digits=2):
     return f"{value:.{digits}f}"
+
+
+def instance_groups(instances):
+    """Instances of one role and one size together, each with its role."""
+    groups = []
+    listed = set()
+    for names, role in ROLES:
+        present = [name for name in names if name in instances]
+        listed.update(present)
+        sizes = {tuple(sorted(instances[name].items())) for name in present}
+        if len(sizes) == 1:
+            groups.append((present, role))
+        else:
+            groups += [([name], role) for name in present]
+    groups += [([name], "-") for name in sorted(set(instances) - listed)]
+    return groups
 
 
 def write_report(results, path):
@@ -58,11 +91,12 @@ def render(results):
 
     # ------------------------------------------------------------------
     parts.append(heading(1, "Design"))
-    inp = next(row for row in results["branches"] if row["name"] == "input")
+    instances = results["instances"]
+    inp = instances["MIP"]
     parts.append(
         f"Each side samples on C1 = C2 = {first['chosen_farad'] / 2 * 1e12:.2f} pF, built of "
         f"{typical['units']} cap_array units of {typical['unit_area']:.1f} um2 each. The OTA is a folded "
-        f"cascode with an NMOS input pair of {inp['w_um']:g}/{inp['l_um']:g} um per side at "
+        f"cascode with an NMOS input pair of {inp['w']:g}/{inp['l']:g} um per side at "
         f"{constants['INPUT_UA']:g} uA, PMOS sources of {constants['SOURCE_UA']:g} uA (1.25 times the "
         f"{constants['TAIL_UA']:g} uA tail), and output branches of {constants['OUTPUT_UA']:g} uA. Device widths are set "
         "at ss_hot from the gm/Id targets below and kept at the other corners, where the bias currents stay "
@@ -71,11 +105,14 @@ def render(results):
         "opposite full-scale residue.\n")
     sizing = results["switches"]["ss_hot"]
     replica = 2 * first["chosen_farad"] / 2 * constants["REPLICA_SCALE"]
-    parts.append("The sizes that the cell issues draw are listed below, with the section that derives each.\n")
+    parts.append("The sizes that the cell issues draw are listed below, with the section that derives each. The "
+                 "OTA rows give the main device of each branch as drawn in cells/ota_amp.toml.\n")
     rows = [("C1, C2 per side", f"{first['chosen_farad'] / 2 * 1e12:.2f} pF, {typical['units']} units each", "3"),
             ("Next-stage load per side", f"{typical['stages'][1]['chosen_farad'] * 1e12:.2f} pF", "3")]
+    mains = {role: names[0] for names, role in ROLES}
     for row in results["branches"]:
-        rows.append((f"OTA {row['name']}", f"{row['w_um']:g}/{row['l_um']:g} um, ng {row['ng']}, "
+        size = instances[mains[row["name"]]]
+        rows.append((f"OTA {row['name']}", f"{size['w']:g}/{size['l']:g} um, ng {size['ng']}, "
                      f"{row['current_ua']:g} uA", "4"))
     rows += [("CMFB sense, refresh per side", f"{constants['SENSE_F'] * 1e15:.0f} fF, {constants['REFRESH_F'] * 1e15:.0f} fF, "
               "on the tail gate", "7"),
@@ -138,9 +175,10 @@ def render(results):
     # ------------------------------------------------------------------
     parts.append(heading(4, "Stage-1 Devices"))
     parts.append(
-        "The branches are listed below with their size, their gm/Id target at ss_hot, and the gm/Id and "
-        "headroom (VDS minus VDSAT) that the half circuit gives at the centre of the output range. The tail "
-        "is sized from the tables only, since the half circuit holds the pair's source with an ideal half tail.\n")
+        "The branches are listed below with their size from the tables at ss_hot, their gm/Id target, and the "
+        "gm/Id and headroom (VDS minus VDSAT) that the half circuit gives at the centre of the output range. "
+        "The half circuit runs at these sizes. The tail is sized from the tables only, since the half circuit "
+        "holds the pair's source with an ideal half tail.\n")
     rows = []
     for row in results["branches"]:
         cells = [row["name"], row["device"].replace("sg13_hv_", ""), f(row["w_um"], 2), f(row["l_um"], 2), row["ng"],
@@ -151,13 +189,30 @@ def render(results):
         rows.append(cells)
     parts.append(table(("Branch", "Type", "W (um)", "L (um)", "ng", "I (uA)", "gm/Id at ss_hot")
                        + tuple(f"gm/Id / headroom {name}" for name in corners), rows))
+    branches = {row["name"]: row for row in results["branches"]}
+    source, sink = (instances[mains[name]] for name in ("source", "sink"))
+    parts.append(
+        "The MOS devices of cells/ota_amp.toml are listed below as drawn, and the full OTA of sections 5 and 7 "
+        "runs at these sizes. Every bias device is made of whole fingers of the main device that it mirrors, so "
+        f"the source is drawn as {source['w']:g} um in {source['ng']} fingers against {branches['source']['w_um']:g} "
+        f"um in {branches['source']['ng']} from the tables, and the sink as {sink['w']:g} um in {sink['ng']} "
+        f"fingers against {branches['sink']['w_um']:g} um in {branches['sink']['ng']}.\n")
+    rows = []
+    for names, role in instance_groups(instances):
+        size = instances[names[0]]
+        rows.append((", ".join(names), role, size["device"].replace("sg13_hv_", ""), f(size["w"], 2),
+                     f(size["l"], 2), size["ng"], f(size["w"] / size["ng"], 3)))
+    parts.append(table(("Devices", "Role", "Type", "W (um)", "L (um)", "ng", "Finger (um)"), rows))
     search = results.get("search")
     if search:
         parts.append(
             f"The input gm/Id, the source length and the cascode lengths and gm/Id were chosen by ``make ota-search`` "
-            f"(``python -m alrune.design.search``). It ran the full OTA (cells/ota.toml with its bias, tail and "
-            f"CMFB, sized as in section 4 of this report) through the loopgain and ota_op testbenches at ss_hot "
-            f"over {search['points']} grid points. The {search['usable']} usable points have "
+            f"(``python -m alrune.design.search``) on revision {search['revision']}. It ran the full OTA "
+            "(cells/ota.toml with its bias, tail and CMFB) through the loopgain and ota_op testbenches at ss_hot "
+            f"over {search['points']} grid points. Each point's widths are spread over the finger counts of the "
+            f"drawn rows, and the {search['points'] - search['drawn']} points that the rows cannot hold (a finger "
+            "above 10 um or too narrow for a contact) are listed in the results without figures, with the "
+            f"devices that stop them. The {search['usable']} usable points have "
             f"{search['gain_min_db']:g} dB of OTA gain, {search['phase_min_deg']:g} degrees of differential and "
             f"common-mode phase margin and {search['headroom_min_v']:g} V of headroom, so the 81 dB target keeps "
             "2 dB and the ff_cold phase margin about 5 degrees in hand. Of those, the point with the lowest "
@@ -384,14 +439,16 @@ def render(results):
         parts.append(
             "Small transients of the kit's HV devices (clocked switches, capacitors and bias branches at 20 MS/s, "
             "20 ps maximum step) were timed by ngspice's own CPU count at three sizes, one thread each. The fit "
-            "is a straight line in device count.\n")
+            "is a straight line in device count. The times were measured on a shared machine and vary by about a "
+            "quarter between runs.\n")
         rows = [(point["devices"], point["cycles"], f(point["seconds"], 2), f(point["seconds_per_cycle"], 3))
                 for point in timing["points"]]
         parts.append(table(("Devices", "Cycles", "CPU (s)", "s per cycle"), rows))
         per_finger, merged = timing["per_finger"], timing["merged"]
         parts.append(
-            "The extracted netlists of this flow hold one device per finger. The sized OTA alone has "
-            f"{timing['ota_fingers']} fingers, and with the switches, comparators and buffers the stage comes to about "
+            "The extracted netlists of this flow hold one device per finger. The drawn OTA of cells/ota.toml has "
+            f"{timing['ota_fingers']} fingers, dummies included, and with the switches, comparators and buffers the "
+            "stage comes to about "
             f"{per_finger['fingers']} devices. The estimate for the 2,000-cycle budget is below, with the same "
             f"stage merged to about {merged['fingers']} devices for comparison.\n")
         rows = [(label, estimate["fingers"], f(estimate["seconds_per_cycle"], 2), f(estimate["cpu_minutes"], 1),
@@ -410,8 +467,7 @@ def render(results):
             parts.append(
                 "Verdict on R9: the 2,000-cycle budget does not fit 60 minutes on 2 cores, with one device per finger "
                 "or merged. The cycle count must be cut to the figure in the last column, or the testbenches must "
-                "run on fewer devices. These times were measured on a shared machine and vary by about a quarter "
-                "between runs.\n")
+                "run on fewer devices.\n")
     else:
         parts.append("The simulation time was not measured in this run (--no-timing).\n")
 

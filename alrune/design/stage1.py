@@ -48,7 +48,7 @@ BRANCHES = (
 # Allowances until the layout measures them
 SUMMING_WIRING_F = 30e-15
 SENSE_F          = 100e-15
-REFRESH_F        = 25e-15
+REFRESH_F        = 100e-15
 CONTROL_WIRING_F = 50e-15
 BIAS_LINE_F      = 100e-15
 BIAS_DECOUPLE_F  = 2e-12

@@ -6,7 +6,6 @@ import argparse
 import dataclasses
 import json
 import math
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -23,18 +22,6 @@ GENERATOR = "python -m alrune.design.study"
 # fingers outside the OTA: switches, comparators, bias and clock buffers
 OTHER_FINGERS  = 120
 DEVICES_MERGED = 60
-
-
-def revision():
-    """Commit of the tree the study ran on, marked when the tree has changes."""
-    try:
-        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                                text=True, check=True).stdout.strip()
-        dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
-    except (OSError, subprocess.CalledProcessError):
-        return "no git revision"
-    return commit + (" with uncommitted changes" if dirty else "")
 
 
 def branch_rows(branches, corners):
@@ -66,12 +53,14 @@ def search_summary(branches, count=6):
     best = [marked(row) for row in usable[:count]]
     if not any(row["chosen"] for row in best):
         best += [marked(row) for row in usable if marked(row)["chosen"]][:1]
-    return {"points": len(rows), "usable": len(usable), "gain_min_db": search.GAIN_MIN,
-            "phase_min_deg": search.PHASE_MIN, "headroom_min_v": search.HEADROOM_MIN, "rows": best}
+    return {"points": len(rows), "drawn": sum(1 for row in rows if row["drawn"]), "usable": len(usable),
+            "gain_min_db": search.GAIN_MIN, "phase_min_deg": search.PHASE_MIN,
+            "headroom_min_v": search.HEADROOM_MIN, "revision": search.run_revision(), "rows": best}
 
 
 def run(folder, workers=4, timing=True):
     folder = Path(folder)
+    summary = search_summary({branch.name: branch for branch in stage1.BRANCHES})
     corners = kit.corners()
     branches = halfcircuit.size_all(stage1.BRANCHES, stage1.SIZING_CORNER)
     plans = {entry.name: scaling.plan(entry) for entry in corners}
@@ -84,6 +73,7 @@ def run(folder, workers=4, timing=True):
                                 fullota.amp_sizes(chosen, stage1.SIZING_CORNER))
         return stage1.study_corner(folder / label, entry, chosen, plans[entry.name], next_c, scale, full)
 
+    instances = fullota.amp_sizes(branches, stage1.SIZING_CORNER)
     shrunk = dict(branches, input=halfcircuit.scaled(branches["input"], 0.25))
     sizing_corner = kit.corner(stage1.SIZING_CORNER)
     with ThreadPoolExecutor(max_workers=workers) as pool:
@@ -119,7 +109,7 @@ def run(folder, workers=4, timing=True):
         }
     failures = {name: stage1.check(values) for name, values in figures.items()}
 
-    fingers = 2 * sum(branch.ng for name, branch in branches.items() if name != "tail") + branches["tail"].ng
+    fingers = fullota.drawn_devices()
     timing_result = None
     if timing:
         points = simtime.measure(folder / "simtime", workers=2)
@@ -135,12 +125,13 @@ def run(folder, workers=4, timing=True):
     shrunk_corner = stage1.worst(faulted, key=lambda corner: corner.settling["total_ns"])
     return {
         "generator": GENERATOR,
-        "revision":  revision(),
-        "search":    search_summary({branch.name: branch for branch in stage1.BRANCHES}),
+        "revision":  search.revision(),
+        "search":    summary,
         "tables":    [str(gmid.table_path(device, entry.name).relative_to(ROOT))
                       for entry in corners for device in gmid.DEVICES],
         "scaling":   {name: dataclasses.asdict(plan) for name, plan in plans.items()},
         "branches":  branch_rows(branches, nominal),
+        "instances": {name: dataclasses.asdict(size) for name, size in sorted(instances.items())},
         "corners":   {corner.name: dataclasses.asdict(corner) for corner in nominal},
         "shrunk":    {corner.name: {"settling": corner.settling, "gm_ms": corner.gm_ms, "gm_id": corner.gm_id,
                                     "beta": corner.beta, "tau_ns": corner.tau_ns} for corner in faulted},

@@ -100,6 +100,17 @@ def _preferred(device, following):
     return device.s in (following.d, following.s) and device.d not in (following.d, following.s)
 
 
+def _crossed(first, first_flipped, second, second_flipped):
+    """A drain facing a source across a break between two devices.
+
+    Facing strips couple along the whole finger, so a pair whose drain faces
+    its partner's source couples its two halves crosswise.
+    """
+    if first.dummy or second.dummy or first.name == second.name:
+        return False
+    return first_flipped == second_flipped
+
+
 def _chain(devices):
     """Orientation of each finger with the fewest island breaks."""
     count = len(devices)
@@ -123,11 +134,13 @@ def _chain(devices):
         preferred = _preferred(device, following)
 
         def cost(flipped):
-            step = 0
+            step, crossed = 0, False
             if chosen:
-                right = _nets(devices[index - 1], chosen[-1])[1]
-                step = 0 if _joins(devices[index - 1], right, device, _nets(device, flipped)[0]) else 1
-            return (step + after[index][flipped], step, flipped != preferred)
+                before = devices[index - 1]
+                right = _nets(before, chosen[-1])[1]
+                step = 0 if _joins(before, right, device, _nets(device, flipped)[0]) else 1
+                crossed = step == 1 and _crossed(before, chosen[-1], device, flipped)
+            return (step + after[index][flipped], step, crossed, flipped != preferred)
 
         chosen.append(min(after[index], key=cost))
     return chosen

@@ -109,6 +109,7 @@ The targets below are used while designing.
 | `make check-rings`    | every guard ring of the grid cells and of `ota` closed layer by layer, contacted on every side, around its gates and tied to its supply, nBuLay under every n-well ring for nmosi.d, on the GDS |
 | `make check-floating` | traces every piece of metal of `cap_array`, `cap_pair` and `ota` to a device or to the VSSA label, and fails on floating metal |
 | `make check-coupling` | extracts `cap_array` and `cap_pair` and prints every summing-node coupling and the C1/C2 ratio per side |
+| `make check-symmetry` | compares the couplings of every net to the two halves of each pair, crosswise between pairs and in total to the quiet nets, on the merged netlist of `ota` (pairs and quiet nets named in `cells/ota.toml`) |
 | `make cap-mismatch`   | Monte Carlo of the C1/C2 ratio of the extracted `cap_array` (`SAMPLES=40`) |
 | `make hv-mismatch`    | Monte Carlo of the pair offsets and mirror ratios of the HV MOS cells, extracted one device a finger and schematic, against a hand calculation (`SAMPLES=40`) |
 | `make bench-tiler`    | compile time of square MIM grids of 6, 10, 16 and 24 sites a side  |
@@ -123,7 +124,7 @@ below.
 
 | Bench          | What it prints                                                        |
 |----------------|-----------------------------------------------------------------------|
-| `loopgain`     | OTA gain at three swings, differential and common-mode loops, supply current |
+| `loopgain`     | OTA gain at three swings, each with the output common mode at its refresh level and held 20 mV above VCM, differential and common-mode loops, supply current |
 | `ota_clocked`  | output common mode at the end of PHI2 and 20 ns into it for four residues, differential kick before PHI2, differential shift for a 50 mV input common-mode step, settling preview, seconds per cycle |
 | `ota_op`       | smallest saturation margin and supply current, on the schematic only because it probes devices by name |
 | `ota_openloop` | the open-loop reference of the gain                                   |
