@@ -66,7 +66,11 @@ xln  vcm xn  cap_cmim w=29.44u l=29.44u
 
 * charge-held nodes at their steady state: summing nodes hold the output
 * difference at 2 swing, and CMC obeys the refresh, CMC - VBT = VOCM - VCM,
-* less dshift (cshift in the copy) in the held cases
+* less dshift (cshift in the copy) in the held cases. The refresh term is
+* clamped at 0.3 V either way, far outside every solution sought, because
+* without it the holder also admits a solution with both outputs near VDDA,
+* on which the operating point landed after failed gmin stepping (+0.5 V at
+* tt on commit 9ea6da1, a held case at ff_cold on 81bb93e).
 bds  ds  0 v = {2 * swing} - (v(xp) - v(xn))
 rds  ds  dsf 1g
 cds  dsf 0   1
@@ -74,7 +78,7 @@ bdp  dhp 0 v = 1.65 + v(dsf)
 bdn  dhn 0 v = 1.65 - v(dsf)
 ldp  dhp sp 1g
 ldn  dhn sn 1g
-bdc  dc  0 v = v(xdut.vbt) + (v(xp) + v(xn)) / 2 - 1.65 - {dshift}
+bdc  dc  0 v = v(xdut.vbt) + max(min((v(xp) + v(xn)) / 2 - 1.65 - {dshift}, 0.3), -0.3)
 rdc  dc  dcf 1g
 cdc  dcf 0   1
 ldc  dcf xdut.cmc 1g
@@ -105,7 +109,7 @@ bcp  chp 0 v = 1.65 + v(csf)
 bcn  chn 0 v = 1.65 - v(csf)
 lcp  chp csp 1g
 lcn  chn csn 1g
-bcc  cc  0 v = v(vbt) + (v(cxp) + v(cxn)) / 2 - 1.65 - {cshift}
+bcc  cc  0 v = v(vbt) + max(min((v(cxp) + v(cxn)) / 2 - 1.65 - {cshift}, 0.3), -0.3)
 rcc  cc  ccf 1g
 ccc  ccf 0   1
 lcc  ccf cmc 1g

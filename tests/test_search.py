@@ -178,6 +178,8 @@ def test_results_without_a_revision_fail(tmp_path):
     ("", "the sizing mend", "abc1234"),
     (" M alrune/design/search.py", "", "abc1234 with uncommitted changes"),
     (" M alrune/design/search.py", "the sizing mend", "abc1234 with the working-tree changes of the sizing mend"),
+    (" M alrune/design/ota_search.csv\n M doc/sizing.rst", "", "abc1234"),
+    (" M alrune/design/ota_search.csv\n M alrune/design/study.py", "", "abc1234 with uncommitted changes"),
 ])
 def test_revision_names_the_working_tree(monkeypatch, status, changes, expected):
     def run(command, **_):

@@ -23,6 +23,7 @@ TARGET    = "make ota-search"
 
 # environment variable that names the uncommitted changes a run is made with
 CHANGES = "RUN_CHANGES"
+OUTPUTS = ("alrune/design/ota_search.csv", "alrune/design/stage1.json", "doc/sizing.rst")
 
 # a point is usable with these margins at the sizing corner
 GAIN_MIN     = 83.0
@@ -53,10 +54,12 @@ def revision():
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
                                 text=True, check=True).stdout.strip()
         dirty = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT,
-                               capture_output=True, text=True, check=True).stdout.strip()
+                               capture_output=True, text=True, check=True).stdout
     except (OSError, subprocess.CalledProcessError):
         return "no git revision"
-    if not dirty:
+    # the files the sizing targets write do not make the tree dirty
+    changed = [line[3:] for line in dirty.splitlines() if line.strip() and line[3:] not in OUTPUTS]
+    if not changed:
         return commit
     changes = os.environ.get(CHANGES, "").strip()
     return f"{commit} with the working-tree changes of {changes}" if changes else f"{commit} with uncommitted changes"
