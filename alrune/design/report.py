@@ -251,7 +251,7 @@ def render(results):
         "divided by the feedback factor measured in the same run. Each swing has both outputs at opposite "
         "ends (0.5 V per side is a 1 V output difference). The loop gain is listed too, because it sets the "
         "finite-gain error of section 9. The feedback factor at DC of the same run is listed beside it. It "
-        "lies below the beta of section 4, which takes Cin from the half circuit, and doc/ota.rst section 7 "
+        "lies below the beta of section 4, which takes Cin from the half circuit, and doc/ota.rst section 9 "
         "compares the two.\n")
     rows = []
     for name in corners:
