@@ -12,9 +12,13 @@ OTA in the flip-around network at 20 MS/s, output common mode per residue
 *
 * The residues +1, -1, +0.48 and -0.48 V are held for first, hold, hold and
 * hold cycles, and a last segment holds -0.48 V with the input common mode
-* 50 mV up. The CMFB refresh closes only about a fifth of the common-mode
-* error a cycle, so the post script reads each segment in its last cycle and
-* fails unless the end-of-PHI2 common mode moved by less than 0.1 mV in it.
+* 50 mV up. The post script reads each segment in its last cycle and fails
+* unless the end-of-PHI2 common mode moved by less than 0.1 mV in it. With
+* refresh and sense capacitors equal the refresh closes half of the
+* common-mode error a cycle, and on commit b6c3cf3 the first residue settled
+* to that within 6 cycles of the DC start and every later one within its
+* first cycle, at every corner, so 15 and 8 cycles leave room for a slower
+* refresh.
 *
 * The switches are ideal bench elements: 50 ohm from the inputs, 20 ohm
 * everywhere else, 1 Tohm open. Clock edges take 0.1 ns. The run uses
@@ -25,8 +29,8 @@ OTA in the flip-around network at 20 MS/s, output common mode per residue
 * reference setting. segments = 1 with a small first holds the first residue
 * alone, for comparing netlists and settings on a short record.
 
-.param first     = 40
-.param hold      = 25
+.param first     = 15
+.param hold      = 8
 .param reference = 0
 .param period    = 50n
 .param segments  = 5

@@ -41,8 +41,7 @@ def test_results_cover_every_corner(results):
 
 # Listed miss: with the next stage's replicas and wells in the load, the
 # single-pole settling budget at ss_hot comes to 20.36 ns (make sizing on
-# 478cbb5 with the working-tree changes of the sizing mend). The stage's
-# settling testbench decides the row.
+# 0c42a30). The stage's settling testbench decides the row.
 @pytest.mark.xfail(strict=True, reason="settling budget 20.36 ns at ss_hot, over 20 ns")
 def test_committed_study_meets_every_budget(results):
     for name in CORNERS:
