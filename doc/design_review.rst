@@ -21,9 +21,10 @@ to 10 of the plan (Alrune Architecture, section 12).
 The keys are those of the Design Review of the Stage-1 MDAC Plan. R1 to R10
 come from its section 1, S1 to S4 from section 3, D1 and D2 from section 4, E1
 to E5 from section 5, F1 to F5 from section 6, G1 to G4 from section 7 and H1
-to H5 from section 8. Sizing figures come from ``make sizing`` on ba02782
-(doc/sizing.rst) and extracted OTA figures from ``signoff sim
-signoff/mdac.toml loopgain --corner C`` on e8b9cfb (doc/ota.rst, section 7).
+to H5 from section 8. Sizing figures come from ``make sizing`` on 0c42a30
+(doc/sizing.rst) and extracted OTA figures from ``signoff run
+signoff/mdac.toml`` in ``.ci/run`` on abf6fd5 (doc/ota.rst, sections 8 and
+10).
 A row is covered only when the test or run that it names exists and passes in
 CI, and a fix written into the plan does not close it.
 
@@ -60,7 +61,7 @@ severity, its fix and the test or run that covers it.
        against 520 uA, and the settling budget is 18.2 ns (Alrune
        Architecture, sections 7.2 and 7.6).
      - Open until the settling testbench of step 8 and the settling row at
-       step 9. The sizing study's single-pole budget is 20.43 ns at ss_hot
+       step 9. The sizing study's single-pole budget is 20.36 ns at ss_hot
        (doc/sizing.rst, section 6), held as an expected failure in
        tests/test_study.py.
    * - R3
@@ -192,7 +193,7 @@ severity, its fix and the test or run that covers it.
        precharged to the opposite full-scale residue, and the OTA is resized
        for the charge (Alrune Architecture, sections 7.2 and 7.6).
      - Open until the settling testbench of step 8. The sizing study budgets
-       the precharged load at 2.75 ns of the 20.43 ns at ss_hot
+       the precharged load at 2.75 ns of the 20.36 ns at ss_hot
        (doc/sizing.rst, section 6).
    * - S4
      - Averaging a centre slope of 1.9995 with outer slopes of 1.9975 gives
@@ -348,10 +349,15 @@ severity, its fix and the test or run that covers it.
      - The common mode must end PHI2 within 20 mV of VCM and move by at most
        5 mV between residues, and the OTA is repaired to meet it (Alrune
        Architecture, sections 7.3 and 8).
-     - Open. The own rows ota_cm_end and ota_cm_spread of the ota_clocked
-       testbench read 79 to 110 mV and 30 to 35 mV after extraction
-       (doc/ota.rst, section 9) and stand in signoff/pending
-       (``mdac:spec:ota_cm*``) until the OTA repair of step 5 meets them.
+     - The own rows ota_cm_end and ota_cm_spread of the ota_clocked
+       testbench hold at every corner after extraction, 1.0 to 13.9 mV above VCM and at most 0.33 mV apart over the residues (doc/ota.rst,
+       sections 10 and 11). The repair kept clocks off the CMFB nodes, made
+       the two halves' wiring alike, took the refresh capacitors to 100 fF
+       and opened the output-side switches after S1. A layout that passed the
+       symmetry check but had IBIAS beside VOUTP only (14.0 fF against
+       0.3 fF) still moved the common mode by 4.6 to 5.1 mV with the residue
+       in one-off runs of an uncommitted layout, so the check alone does not
+       hold the spread.
    * - G2
      - PHI1 couples 3.21 fF to VOUTP and 0.60 fF to VOUTN, so a 50 mV input
        common-mode step moved the extracted differential output by 270 uV
@@ -360,8 +366,12 @@ severity, its fix and the test or run that covers it.
      - A symmetry check on the extracted netlist holds the couplings of
        every swinging net to the two nets of a pair within 10 % or 0.1 fF
        (Alrune Architecture, section 9).
-     - Open. ``make check-symmetry`` and its tests come with the OTA repair
-       of step 5, and the check runs on the stage at step 9.
+     - ``make check-symmetry`` (``alrune/checks/symmetry.py``) passes on the
+       merged netlist of ``ota`` in CI (tests/test_symmetry.py, with cases
+       past and inside each tolerance in both orders, crosswise pairs, an
+       ABBA row with end dummies, and missing or garbled inputs). A 50 mV
+       input common-mode step now moves the differential output by 1.6 to 1.8 uV.
+       The check runs on the stage at step 9.
    * - G3
      - A Metal4 route of VBT across the CMC trunks of ``ota_cmfb`` and a
        Metal5 route of VSSA across the output spines were built without
@@ -370,8 +380,10 @@ severity, its fix and the test or run that covers it.
      - The assembler refuses a route that touches or crosses another net's
        shape on its own layer or through a via landing (Alrune
        Architecture, section 9).
-     - Open. The short check and its refused cases come with the OTA repair
-       of step 5.
+     - The assembler refuses such a route with both nets and the point
+       (tests/test_assembler.py: the VBT route across the CMC trunk and the
+       VSSA route across the output spines refused, the same routes on
+       another layer and a route over its own net built).
    * - G4
      - The extracted OTA settled in 11.2 ns at ss_hot against 14.3 ns of the
        budget, and with a quarter-width input pair the schematic settled in
@@ -381,7 +393,9 @@ severity, its fix and the test or run that covers it.
      - None to the design. The fault stands as a listed miss with its figure
        if the stage's settling testbench passes with it (Alrune
        Architecture, section 7.6).
-     - Open until the settling row and the fault run of step 9.
+     - Open until the settling row and the fault run of step 9. The repaired
+       OTA settles in 13.0 ns at ss_hot after extraction (doc/ota.rst,
+       section 10), a little slower than before because of its shields.
    * - H1
      - The refresh closes 20 % of the error a cycle and the testbench starts
        below VCM, so a layout 30 mV above VCM reads 19.0 mV after 6 cycles
@@ -421,9 +435,11 @@ severity, its fix and the test or run that covers it.
      - Clock couplings are removed or shielded and never matched by adding
        more, and the symmetry check guards the differential output only
        (Alrune Architecture, sections 7.3 and 9).
-     - Open. The own rows ota_cm_end and ota_cm_spread hold the common mode
-       and stand in signoff/pending until the OTA repair of step 5, which
-       also brings ``make check-symmetry``.
+     - The repair removed the clock couplings from the CMFB nodes instead of
+       matching them: the clocks and their complements now couple 1.47 fF to
+       RP1, RN1, RP2, RN2 and CMC in all, against 5.67 fF on 478cbb5, and
+       each to both halves alike. The own rows hold the common mode, and ``make
+       check-symmetry`` the differential output.
    * - H5
      - The 20 mV limit was not derived, and the 81 dB and the 0.18 V of
        headroom were measured with the common mode below VCM, while in
@@ -432,5 +448,8 @@ severity, its fix and the test or run that covers it.
      - The limit is derived from the output headroom at ss_hot, and the
        loopgain testbench also runs with the output common mode 20 mV above
        VCM (Alrune Architecture, section 7.3).
-     - Open. The loopgain run 20 mV above VCM comes with the OTA repair of
-       step 5.
+     - The loopgain testbench runs each swing also with the output common
+       mode held at VCM + 20 mV, and ota_gain_db is the lowest of the six
+       cases. The held cases read more gain than the refresh cases at every
+       corner, so the refresh cases 7 to 12 mV below VCM are the weaker side
+       (doc/ota.rst, section 8).

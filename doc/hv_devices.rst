@@ -382,7 +382,8 @@ Both checks take the expected groups and rings from the description and fail
 on a missing or unreadable GDS.
 
 The planted faults and what the ring check printed in the fault run of
-``signoff run`` on the same commit are listed below.
+``signoff run signoff/mdac.toml`` in ``.ci/run`` on commit abf6fd5 are listed
+below.
 
 .. list-table::
    :header-rows: 1
@@ -397,7 +398,11 @@ The planted faults and what the ring check printed in the fault run of
      - Activ AND pSD and Metal1 open, gap 60.200 um, no Cont on the east side
    * - ``ring_tie_cut``
      - Via1, Via2 and pad of the n-well ring's tie to VDDA left out
-     - n-well ring Metal1 of ``hv_pair_nmos`` and ``hv_mirror_nmos`` untied
+     - "ring 1 nwell VDDA Metal1 is untied, no label on its net" for each of
+       the 12 cells with an n-well ring: ``hv_pair_nmos``,
+       ``hv_mirror_nmos``, ``ota_in``, ``ota_incas``, ``ota_tail``,
+       ``ota_ncas``, ``ota_sink``, ``ota_nbias``, ``ota_mb7``, ``ota_mb10``,
+       ``ota_cmfb_n`` and ``ota_cmfb_sn``
 
 The gap agrees with a hand calculation from the drawn ring. The outer edge of
 the p+ substrate ring spans 61.20 um in y, and the missing east side is that

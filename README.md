@@ -57,12 +57,12 @@ drawn wires make the nets that the description names.
 The project needs the IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, Magic,
 Netgen, KLayout, ngspice and the sign-off tool `signoff` on the path. Two
 commands are used. Their wall times are those that `.ci/run` printed on
-commit 6285de0 with 2 cores, where the whole run took 22 min 22 s.
+commit abf6fd5 with 2 cores, where the whole run took 23 min 20 s.
 
 | Command     | What it does                                                                 | Wall time on 2 cores |
 |-------------|------------------------------------------------------------------------------|----------------------|
-| `make`      | installs the Python dependencies into `.venv` and builds every layout and netlist from source | 20 s                 |
-| `make test` | makes the merged sign-off netlists, runs pytest, then `signoff run signoff/mdac.toml` | 22 min 2 s           |
+| `make`      | installs the Python dependencies into `.venv` and builds every layout and netlist from source | 26 s                 |
+| `make test` | makes the merged sign-off netlists, runs pytest, then `signoff run signoff/mdac.toml` | 22 min 53 s          |
 
 `signoff` is the project's sign-off tool. It judges what the project has
 built and builds nothing itself. Every cell and block in section 1 is clean in
