@@ -15,7 +15,7 @@ key figures after extraction are listed below. The loop, clocked and supply
 figures come from ``signoff run signoff/mdac.toml`` in ``.ci/run`` on commit
 abf6fd5 (merged netlist), the saturation margin from ``signoff sim
 signoff/mdac.toml ota_op --schematic --corner C`` on the same commit, and the
-area from the drc run of the same ``signoff run``.
+area from the bounding box of the same commit's built GDS (section 7).
 
 =================================================== ======== ======== ======== =============
 Figure                                              tt       ss_hot   ff_cold  Limit
@@ -30,7 +30,7 @@ Common-mode spread over four residues (mV)          0.21     0.33     0.11     5
 Settling preview, 0.05 % band (ns)                  11.69    12.99    10.17
 Supply current from VDDA, IBIAS apart (mA)          1.369    1.361    1.378
 Smallest saturation margin at 0.5 V per side (V)    0.209    0.236    0.183
-Area (um2)                                          164450
+Area (um2)                                          164455
 Pins                                                11
 =================================================== ======== ======== ======== =============
 
@@ -316,15 +316,16 @@ The layout passes drc, lvs (pins and device sizes of every cell and block)
 and pex in ``signoff run signoff/mdac.toml`` on commit abf6fd5, and so do
 ``make check-centroid``, ``make check-rings`` (the ring of ``ota`` and the
 rings of every cell), ``make check-floating`` and ``make check-symmetry``.
-The areas (``area_um2`` of the same run) are listed below.
+The bounding boxes of the built blocks are listed below. The drc run of the
+same ``signoff run`` prints their areas (``area_um2``) to five digits.
 
-=========== =========
-Block       Area (um2)
-=========== =========
-ota         164450
-ota_amp     132990
-ota_cmfb    16510
-=========== =========
+=========== ================ ==========
+Block       Size (um)        Area (um2)
+=========== ================ ==========
+ota         339.18 x 484.86  164455
+ota_amp     323.11 x 411.60  132992
+ota_cmfb    250.80 x 65.83   16510
+=========== ================ ==========
 
 8. Performance after Extraction
 ===============================
