@@ -71,7 +71,7 @@ severity, its fix and the test or run that covers it.
      - High
      - VOUTP is shorted to VOUTN in PHI1 by S7 and S8 of ``ota_cmfb`` while
        the CMFB holds the common mode (Alrune Architecture, section 7.2, and
-       doc/ota.rst, section 5).
+       doc/ota.rst, section 6).
      - Open until the settling testbench with a 3-sigma input offset at step
        8 and the residue_gain_mc row with Monte Carlo in CI at step 9.
    * - R4
@@ -97,7 +97,7 @@ severity, its fix and the test or run that covers it.
        0.5 V swing per side at every corner, with the gain-boosted OTA held
        in reserve (Alrune Architecture, section 7.1).
      - The ota_dc_gain row of ``signoff run`` covers the gain, 91.37 dB at
-       ss_hot after extraction (doc/ota.rst, section 7), and ``make cap-mismatch`` with
+       ss_hot after extraction (doc/ota.rst, section 8), and ``make cap-mismatch`` with
        tests/test_cap_mismatch.py gives 0.049 % for the capacitor term
        (doc/cap_array.rst, section 4). The residue rows are open until the
        residue testbench of step 8 and Monte Carlo at step 9.
@@ -168,7 +168,7 @@ severity, its fix and the test or run that covers it.
        reports the lowest figure, and every PMOS bias line is decoupled to
        VDDA (Alrune Architecture, sections 7.2 and 8).
      - Open until the psrr testbench of step 8. The bias rule is drawn in
-       ``ota_amp`` (doc/ota.rst, section 4), and the sizing study estimates
+       ``ota_amp`` (doc/ota.rst, section 5), and the sizing study estimates
        71.7 dB at ss_hot (doc/sizing.rst, section 8).
    * - S2
      - No testbench looked at the output common mode or the CMFB loop. An
@@ -179,10 +179,11 @@ severity, its fix and the test or run that covers it.
        degrees of phase margin, and the settling testbench fails when the
        output common mode rings or leaves a stated band (Alrune
        Architecture, sections 7.3 and 8).
-     - The loopgain testbench prints the common-mode loop figures, 26.6 to
-       34.7 MHz and 83.7 to 84.0 degrees after extraction, and its loop gain
-       at 100 Hz (51 to 53 dB extracted, 72 to 73 dB on the schematic)
-       decides nothing (doc/ota.rst, section 7). The band of the settling
+     - The loopgain testbench prints the common-mode loop figures, 25.3 to
+       32.8 MHz and 83.5 to 83.8 degrees after extraction on abf6fd5, and its
+       loop gain at 100 Hz (51 to 53 dB extracted, 72 to 73 dB on the
+       schematic) decides nothing. The extracted figure reads low because of
+       the probe (doc/ota.rst, section 8). The band of the settling
        testbench is open until step 8.
    * - S3
      - A load reset in PHI1 misses the charge of a real next stage, which
@@ -255,7 +256,7 @@ severity, its fix and the test or run that covers it.
      - ``make ota-search`` chose the sizes on the full OTA (doc/sizing.rst,
        section 4), and tests/test_fullota.py holds the drawn sizes to them.
        The loopgain testbench reads 91.37 dB or more at every corner after
-       extraction (doc/ota.rst, section 7).
+       extraction (doc/ota.rst, section 8).
    * - E3
      - The ring check passed an n-well ring with a 1 um slot in nBuLay under
        the NWell band, and one with nBuLay drawn to the hole only. The
@@ -309,7 +310,7 @@ severity, its fix and the test or run that covers it.
        stage's own input network (Alrune Architecture, section 7.2).
      - Open until the settling, residue and noise testbenches of step 8.
        Until the switch and comparator cells exist, each side is loaded with
-       a bare 1.3 pF (doc/ota.rst, section 11).
+       a bare 1.3 pF (doc/ota.rst, section 13).
    * - F3
      - Clock buffers, comparator latches and decision logic with a VSSA body
        tap in the open substrate short VSSA to VSUB, because Magic extracts
@@ -350,8 +351,9 @@ severity, its fix and the test or run that covers it.
        5 mV between residues, and the OTA is repaired to meet it (Alrune
        Architecture, sections 7.3 and 8).
      - The own rows ota_cm_end and ota_cm_spread of the ota_clocked
-       testbench hold at every corner after extraction, 1.0 to 13.9 mV above VCM and at most 0.33 mV apart over the residues (doc/ota.rst,
-       sections 10 and 11). The repair kept clocks off the CMFB nodes, made
+       testbench hold at every corner after extraction, 1.0 to 13.9 mV above
+       VCM and at most 0.33 mV apart over the residues (doc/ota.rst, sections
+       10 and 11). The repair kept clocks off the CMFB nodes, made
        the two halves' wiring alike, took the refresh capacitors to 100 fF
        and opened the output-side switches after S1. A layout that passed the
        symmetry check but had IBIAS beside VOUTP only (14.0 fF against
@@ -418,7 +420,7 @@ severity, its fix and the test or run that covers it.
      - tests/test_merged_equality.py holds loopgain and a two-cycle
        ota_clocked record at tt on both netlists within 0.01 dB, 0.5 mV and
        0.05 ns at the reference setting. The cycles of a CI run are counted
-       in doc/ota.rst, section 10.
+       in doc/ota.rst, section 12.
    * - H3
      - The settling preview is 22 % faster than the budget for the same
        terms, so a quarter-width pair estimated at 23.1 ns by the budget
