@@ -18,6 +18,10 @@ RUNS   = (1, 2, 3, 4, 5, 6)
 VCM    = 1.65
 OCM    = 0.02
 
+# A refresh case sits 7 to 12 mV below VCM. The holder's other solution has
+# both outputs near VDDA, so a common mode this far off is that solution.
+REFRESH_BAND = 0.1
+
 
 @dataclass
 class Loop:
@@ -146,7 +150,7 @@ def near(figures, names, target, tolerance):
 
 
 def check_operating_point(figures, index, tolerance=1e-3):
-    """Both outputs at twice the swing, and in a held case both output common modes at VCM + OCM."""
+    """Both outputs at twice the swing, and both output common modes at VCM + OCM when held, near VCM else."""
     near(figures, (f"vod_{index}", f"cm_vod_{index}"), 2 * figures[f"swing_{index}"], tolerance)
 
     held = figures[f"held_{index}"]
@@ -154,6 +158,8 @@ def check_operating_point(figures, index, tolerance=1e-3):
         raise BenchError(f"held_{index} is {held:g}, not 0 or 1")
     if held:
         near(figures, (f"voc_{index}", f"cm_voc_{index}"), VCM + OCM, tolerance)
+    else:
+        near(figures, (f"voc_{index}", f"cm_voc_{index}"), VCM, REFRESH_BAND)
 
 
 # ------------------------------------------------------------------------------

@@ -347,7 +347,9 @@ constant, so their AC loop is that of the refresh cases. ``ota_gain_db`` and
 every other figure is the lowest over the six. The refresh term of the CMC
 source is clamped at 0.3 V either way, far from every solution sought,
 because without the clamp the operating point twice landed on a second
-solution with both outputs near VDDA.
+solution with both outputs near VDDA. The post script fails a refresh case
+whose output common mode lies more than 0.1 V from VCM, and a held case more
+than 1 mV from VCM + 20 mV.
 
 The figures below are those of ``signoff run signoff/mdac.toml`` in
 ``.ci/run`` on commit abf6fd5 on the merged netlist (ext) and of ``signoff

@@ -366,10 +366,23 @@ def test_held_common_mode_within_1_mv(case, name, error_mv, passes):
             loop.measure(case)
 
 
-def test_refresh_common_mode_is_free(case):
+def test_refresh_common_mode_moves_within_its_band(case):
     set_figure(case, "voc_2", "1.6")
     set_figure(case, "cm_voc_3", "1.7")
     loop.measure(case)
+
+
+@pytest.mark.parametrize("name, voc, passes", [
+    ("voc_1", 1.749, True), ("voc_1", 1.751, False), ("cm_voc_3", 1.551, True), ("cm_voc_3", 1.549, False),
+    ("voc_3", 3.177, False),
+])
+def test_refresh_common_mode_off_vcm_fails(case, name, voc, passes):
+    set_figure(case, name, f"{voc:.6f}")
+    if passes:
+        loop.measure(case)
+    else:
+        with pytest.raises(BenchError, match=f"{name} is .* from 1.65 V"):
+            loop.measure(case)
 
 
 @pytest.mark.parametrize("error_mv, passes", [(0.99, True), (1.01, False), (-0.99, True), (-1.01, False)])
